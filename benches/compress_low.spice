@@ -1,0 +1,26 @@
+compress_low: stepped drive at 26 GHz, low range
+.param range_level=0
+.include benches/fixture.spice
+
+* step the available drive from -34 to -14 dBm in 4 dB, each level ramped in 1 ns and held 25 ns
+.func envelope(t) {pwl(t, 0, 0, 1n, 0, 2n, 0.00892, 27n, 0.00892, 28n, 0.01414, 53n, 0.01414,
++ 54n, 0.02241, 79n, 0.02241, 80n, 0.03552, 105n, 0.03552, 106n, 0.05630, 131n, 0.05630,
++ 132n, 0.08923, 157n, 0.08923)}
+bdrive_p drive_p 0 v = envelope(time)*sin(2*pi*26e9*time)
+bdrive_n drive_n 0 v = -envelope(time)*sin(2*pi*26e9*time)
+rdrive_p drive_p inp 50
+rdrive_n drive_n inn 50
+
+.include benches/load.spice
+
+.options method=gear reltol=1e-4
+.control
+tran 1p 157n 0 1p
+meas tran supply_a avg i(vsupply) from=0.2n to=1n
+meas tran vcol_p_v avg v(xdut.cp) from=0.2n to=1n
+meas tran vcol_n_v avg v(xdut.cn) from=0.2n to=1n
+let supply_ma = -supply_a*1000
+echo "supply_ma = $&supply_ma"
+write compress.raw v(out) v(out_ret) i(vsense) i(vsupply) v(vdd_bench)
+.endc
+.end

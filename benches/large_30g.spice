@@ -1,0 +1,6 @@
+large_30g: -3 dBm available drive at 30 GHz, high range
+.param range_level={vdd}
+.param freq=30e9
+.include benches/fixture.spice
+.include benches/large.spice
+.end

@@ -1,0 +1,213 @@
+Bias block
+==========
+
+The bias block turns the 50 uA reference current into the two reference
+currents of the core and the cascode base voltage. The current that enters
+``iref`` is sunk in the diode ``MN0``, which is built from 20 NMOS units of
+5/2 um, so each unit carries 2.5 uA. Further units of the same size sink the
+diode currents of three PMOS mirrors, and the PMOS output devices source
+``refd``, ``refo`` and the ``vcas`` reference from ``vdd``. Every NMOS unit
+has a 2/0.45 um NMOS in series with its drain. In the legs that the range
+adds (``MN2`` and ``MN4``) this device is the switch and its gate is the
+``range`` pin. In every other leg, ``MN0`` included, the gate is tied to
+``vdd``, so all mirror devices see the same series drop. The range switches
+only add legs to mirrors that are already running, and every mirror stays on
+in both ranges.
+
+The ``range`` pin is pulled to ``gnd`` by ``R2`` (149 kohm), so an open pin
+selects the low range.
+
+==========  =============================================================
+Port        Function
+==========  =============================================================
+``vdd``     supply, 1.52 to 1.68 V
+``gnd``     ground and substrate
+``iref``    50 uA reference current, sunk
+``range``   high selects the high range, open or low selects the low range
+``refd``    current sourced into the driver reference diode
+``refo``    current sourced into the output stage reference diode
+``vcas``    cascode base voltage, decoupled by 4.8 pF
+==========  =============================================================
+
+Mirrors
+-------
+
+The PMOS mirrors have a ratio of 18 at L = 1 um. The diode currents and hence
+the output currents are set by the number of NMOS units.
+
+========  ==========  ==============  ===============  ================
+Output    PMOS unit   Low range       High range       Nominal
+========  ==========  ==============  ===============  ================
+``refd``  40/1 um     7 units         20 units         0.315 / 0.900 mA
+``refo``  30/1 um     5 units         14 units         0.225 / 0.630 mA
+========  ==========  ==============  ===============  ================
+
+The low to high ratio is 7/20 for ``refd`` and 5/14 for ``refo``, which is
+set by unit counts alone and therefore does not depend on the corner. The
+PMOS units are wide because the hv PMOS needs about 1.0 V of gate drive at
+slow_cold, while the drain of ``MP2`` sits only 0.57 V below ``vdd`` there. A
+cascode does not fit into the remaining headroom. All MOS devices use
+``ng=1`` with parallel units in ``m``, and the junction areas follow from a
+0.34 um diffusion extension (``as = w * 0.34u``, ``ps = 2 * (w + 0.34u)``).
+
+Cascode reference
+-----------------
+
+The cascode bases draw about 80 uA in the high range at tt and up to 196 uA
+at slow_hot, which is too much for a diode and resistor fed from a 100 uA
+source. The reference is therefore a shunt regulator. ``MP6`` sources about
+300 uA into ``vcas`` in both ranges. ``R1`` (rppd, 15.6 kohm) connects
+``vcas`` to the base of ``Q1`` (npn13G2, Nx=1), and ``MN6`` sinks a fixed
+25 uA from that base.
+The collector of ``Q1`` is ``vcas``, so ``Q1`` takes the part of the 300 uA
+that the load and ``R1`` leave. This gives
+
+.. math::
+
+   V_{cas} = V_{BE}(Q_1) + 25\,\mu A \cdot R_1 \approx V_{BE} + 0.39\,V
+
+which tracks the temperature of a diode. The drop across ``R1`` is 0.39 V
+rather than 0.35 V because it puts ``vcas`` at 1.20 V at tt and centers the
+corner spread in the 1.05 to 1.35 V window. ``C4`` (0.94 pF) bypasses ``R1``.
+Without it the base resistance makes the regulator inductive, and ``vcas``
+shows an impedance peak of 320 ohm near 140 MHz at fast_hot. ``C1`` holds
+the impedance at RF. ``Q1`` still carries 76 uA at slow_hot in the high
+range, so the regulator keeps working up to about 270 uA of base current at
+that corner.
+
+Results
+-------
+
+All figures in this section were printed by ``benches/bias_dc.spice``. The
+bench loads ``refd`` with a diode-connected npn13G2 and 39 ohm of rsil,
+``refo`` with a diode-connected npn13G2 and two 290 ohm feeds that draw 36 uA
+each (13 uA in the low range), and ``vcas`` with the bases of four npn13G2
+Nx=8 devices. Their emitter currents give 20 uA (high) and 8 uA (low) of base
+current per device at tt, so the load follows beta at the other corners. The
+range is low for the first 100 ns and high for the second, and each value is
+taken 5 ns before the end of its phase.
+
+===========  ======  ===========  ===========  ========  ===========  ==========
+Corner       Range   refd (mA)    refo (mA)    vcas (V)  Supply (mA)  Overhead
+===========  ======  ===========  ===========  ========  ===========  ==========
+tt           low     0.316        0.226        1.210     0.890        316 uA
+tt           high    0.895        0.627        1.202     1.925        325 uA
+slow_cold    low     0.313        0.224        1.294     0.880        304 uA
+slow_cold    high    0.884        0.620        1.285     1.902        305 uA
+fast_hot     low     0.321        0.230        1.115     0.906        331 uA
+fast_hot     high    0.911        0.639        1.109     1.960        352 uA
+slow_hot     low     0.315        0.225        1.205     0.886        263 uA
+slow_hot     high    0.891        0.625        1.167     1.917        206 uA
+fast_cold    low     0.315        0.225        1.202     0.888        336 uA
+fast_cold    high    0.891        0.625        1.201     1.918        374 uA
+===========  ======  ===========  ===========  ========  ===========  ==========
+
+The corners are tt (mos_tt, typical, 1.6 V, 27 C), slow_cold (mos_ss, wcs,
+1.52 V, -20 C), fast_hot (mos_ff, bcs, 1.68 V, 85 C), slow_hot (mos_ss, wcs,
+1.52 V, 85 C) and fast_cold (mos_ff, bcs, 1.52 V, -20 C). The supply current
+includes ``refd``, ``refo`` and the ``vcas`` load. The overhead is the supply
+current less these three, and it contains the PMOS diodes, the spare current
+of the ``vcas`` source and 10 uA in ``R2``. The 50 uA of ``iref`` comes from
+a separate bench supply and must be added to get the overhead of the block in
+the chip, which is at most 424 uA (fast_cold, high range).
+
+===========  ==========  ==========  ============  ============  ================
+Corner       refd ratio  refo ratio  refd settles  vcas settles  ``refd`` node
+===========  ==========  ==========  ============  ============  ================
+tt           0.353       0.360       36 ns         33 ns         0.906 V
+slow_cold    0.354       0.361       34 ns         33 ns         0.954 V
+fast_hot     0.353       0.359       39 ns         32 ns         0.849 V
+slow_hot     0.353       0.360       41 ns         43 ns         0.887 V
+fast_cold    0.354       0.360       33 ns         27 ns         0.921 V
+===========  ==========  ==========  ============  ============  ================
+
+The ratio is the low range current over the high range current. The settling
+time of ``refd`` runs from the range step to 1% of the final value, and that
+of ``vcas`` to within 5 mV of its final value. The ``refd`` node voltage is
+taken in the high range. With the bench diode it stays below 0.96 V, which
+leaves more headroom for ``MP2`` than the 1.0 V it is sized for.
+
+The bench also runs two ac analyses in the high range. The supply ripple
+reaches ``refd`` as a relative current change of 6 to 11% per volt at 1 MHz,
+57 to 77% per volt at 100 MHz and 168 to 190% per volt at 1 GHz. At 1 GHz
+this is mostly the drain capacitance of ``MP2`` to its well at ``vdd``. The
+``vcas`` impedance is 140 to 525 ohm up to about 50 MHz (208 ohm at tt), 28
+to 34 ohm at 1 GHz and 1.2 to 1.4 ohm at 25 GHz. Note that the low frequency
+value moves ``vcas`` by about 17 mV when the cascode base current changes by
+80 uA at tt.
+
+Checks outside the bench
+------------------------
+
+The following figures come from modified copies of the bench and from small
+decks that are not kept in the repository.
+
+* With the three range pwl sources reversed (high, then low), ``refd``
+  settles to 1% in 64 ns at tt and ``vcas`` dips by 21 mV.
+* With ``rrange`` disconnected from the ``range`` pin, both phases give the
+  low range currents at tt.
+* At slow_cold in the high range, with ``refd`` driven by a voltage source,
+  the ``refd`` current falls by 1% when the node rises from 0.95 V to 1.2 V,
+  so ``MP2`` has about 0.25 V of margin.
+* With 155 ohm (rsil 0.5/10 um) in place of the 39 ohm emitter resistor of the
+  ``refd`` load, the node reaches 1.05 V at slow_cold and the high range
+  current falls from 0.884 mA to 0.882 mA.
+* At tt in the high range, the block adds 0.30 pF and 0.31 mS to ``refd`` and
+  0.22 pF and 0.22 mS to ``refo`` at 1 GHz.
+* A 2 pF cap_cmim from each PMOS gate line to ``vdd`` lowers the 100 MHz
+  ripple figure at tt from 67% to 42% per volt but stretches the settling of
+  ``refd`` from 36 ns to 63 ns. It is therefore not fitted.
+
+Random mismatch was not simulated.
+
+Running the bench
+-----------------
+
+Netlist the cell from the repository root:
+
+.. code-block:: sh
+
+   mkdir -p ~/.xschem build/xschem
+   xschem -n -s -q -x --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc \
+       --tcl 'set top_is_subckt 1; set undo_type memory' \
+       -o build/xschem xschem/bias.sch
+
+Run ngspice in a folder that contains this ``.spiceinit``:
+
+.. code-block:: text
+
+   set num_threads=1
+   set ng_nomodcheck
+   set norefvalue
+   osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
+   osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
+   osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
+   setcs sourcepath = ( $sourcepath /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models )
+
+The deck resolves ``../build/xschem/bias.spice`` from its own folder, so you
+can run the tt corner from ``build/bias`` with
+``ngspice -b ../../benches/bias_dc.spice``. The tables above were made by
+this loop, which writes one copy of the bench per corner:
+
+.. code-block:: sh
+
+   mkdir -p build/bias && cd build/bias
+   while read tag mos set vdd temp; do
+     sed -e "s/^\.param vdd=.*/.param vdd=$vdd/" -e "s/^\.temp .*/.temp $temp/" \
+         -e "s/mos_tt/$mos/" -e "s/res_typ/res_$set/" -e "s/cap_typ/cap_$set/" \
+         -e "s/hbt_typ/hbt_$set/" -e "s#\.\./build/xschem#../xschem#" \
+         ../../benches/bias_dc.spice > bias_dc_$tag.spice
+     echo "corner $tag"
+     ngspice -b bias_dc_$tag.spice > bias_dc_$tag.log 2>&1
+     grep -E '^[a-z0-9_]+ = ' bias_dc_$tag.log
+   done <<END
+   tt        mos_tt typ 1.6  27
+   slow_cold mos_ss wcs 1.52 -20
+   fast_hot  mos_ff bcs 1.68 85
+   slow_hot  mos_ss wcs 1.52 85
+   fast_cold mos_ff bcs 1.52 -20
+   END
+
+Each corner takes about 2 s. The r3_cmc resistor model prints vmax warnings
+while the operating point of the ac runs converges. The converged point
+matches the high range of the transient.

@@ -1,0 +1,123 @@
+"""Fundamental phasors, window averages and the settling test.
+
+A phasor X of frequency f stands for the waveform Re(X exp(j 2 pi f t)), with
+t the simulation's own time: amplitude |X|, phase angle(X) in the cosine
+convention.
+"""
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+from thimble import MeasurementError
+
+CYCLES = 10
+POINTS_PER_CYCLE = 128
+MIN_RAW_POINTS_PER_CYCLE = 8
+SETTLE_GAP = 5e-9
+SETTLE_TOL_DB = 0.05
+
+
+def window(freq, t_end, cycles=CYCLES):
+    """Return (start, end) of the window of `cycles` whole cycles ending at t_end."""
+    if not freq > 0:
+        raise MeasurementError(f"frequency must be positive, not {freq}")
+    if int(cycles) != cycles or cycles < 1:
+        raise MeasurementError(f"cycles must be a whole number, not {cycles}")
+    return t_end - cycles / freq, t_end
+
+
+def check_span(t, t_start, t_end, what="the window"):
+    """Fail unless the time axis t covers t_start..t_end."""
+    tol = 1e-9 * max(t_end - t_start, 1e-15)
+    if t.size < 2 or t[0] > t_start + tol or t[-1] < t_end - tol:
+        first, last = (t[0], t[-1]) if t.size else (np.nan, np.nan)
+        raise MeasurementError(
+            f"{what} runs {t_start:.6g} to {t_end:.6g} s but the waveform "
+            f"covers {first:.6g} to {last:.6g} s")
+    if np.any(np.diff(t) < 0):
+        raise MeasurementError("time axis is not increasing")
+
+
+def resample(t, x, t_start, t_end, count):
+    """Return `count` uniform samples of x on [t_start, t_end), by cubic spline."""
+    check_span(t, t_start, t_end)
+    lo = max(np.searchsorted(t, t_start, side="right") - 3, 0)
+    hi = min(np.searchsorted(t, t_end, side="left") + 3, t.size)
+    ts, xs = t[lo:hi], x[lo:hi]
+    keep = np.append(np.diff(ts) > 0, True)  # drop repeated time points
+    ts, xs = ts[keep], xs[keep]
+    if ts.size < 4:
+        raise MeasurementError("too few time points in the window to interpolate")
+    grid = t_start + (t_end - t_start) * np.arange(count) / count
+    return CubicSpline(ts, xs)(grid)
+
+
+def fundamental(t, x, freq, t_end, cycles=CYCLES,
+                points_per_cycle=POINTS_PER_CYCLE):
+    """Return the phasor of x at freq over `cycles` whole cycles ending at t_end."""
+    if points_per_cycle < 64:
+        raise MeasurementError("at least 64 points a cycle are needed")
+    t_start, t_end = window(freq, t_end, cycles)
+    check_span(t, t_start, t_end, f"too few cycles: the {cycles}-cycle window")
+    raw_points = np.count_nonzero((t >= t_start) & (t <= t_end))
+    if raw_points < MIN_RAW_POINTS_PER_CYCLE * cycles:
+        raise MeasurementError(
+            f"time step too coarse: {raw_points} simulated points in "
+            f"{cycles} cycles, fewer than {MIN_RAW_POINTS_PER_CYCLE} a cycle")
+    count = int(cycles * points_per_cycle)
+    grid = t_start + (t_end - t_start) * np.arange(count) / count
+    samples = resample(t, x, t_start, t_end, count)
+    return 2.0 / count * np.sum(samples * np.exp(-2j * np.pi * freq * grid))
+
+
+def window_mean(t, x, t_start, t_end):
+    """Return the time average of x over [t_start, t_end] (x linear between points)."""
+    if not t_end > t_start:
+        raise MeasurementError(f"empty window {t_start:.6g} to {t_end:.6g} s")
+    check_span(t, t_start, t_end)
+    ts, xs = _clip(t, x, t_start, t_end)
+    return float(np.trapezoid(xs, ts) / (t_end - t_start))
+
+
+def window_peak(t, x, t_start, t_end):
+    """Return the largest |x| over [t_start, t_end]."""
+    check_span(t, t_start, t_end)
+    _, xs = _clip(t, x, t_start, t_end)
+    return float(np.max(np.abs(xs)))
+
+
+def _clip(t, x, t_start, t_end):
+    inside = (t > t_start) & (t < t_end)
+    ends = np.interp([t_start, t_end], t, x)
+    ts = np.concatenate(([t_start], t[inside], [t_end]))
+    xs = np.concatenate(([ends[0]], x[inside], [ends[1]]))
+    return ts, xs
+
+
+def require_settled(power_at, t_end, gap=SETTLE_GAP, tol_db=SETTLE_TOL_DB,
+                    what="level"):
+    """Return power_at(t_end) after checking it against power_at(t_end - gap).
+
+    power_at(t) gives the fundamental power of the window ending at t.  The
+    two must agree within tol_db, else the level has not settled.
+    """
+    late = power_at(t_end)
+    early = power_at(t_end - gap)
+    if not (late > 0 and early > 0):
+        raise MeasurementError(f"{what}: fundamental power is not positive "
+                               f"({early:.6g} then {late:.6g} W); check the load "
+                               "nodes and the sense orientation")
+    change = 10 * np.log10(late / early)
+    if not abs(change) <= tol_db:
+        raise MeasurementError(
+            f"{what} not settled: fundamental power moved {change:+.3f} dB "
+            f"between the windows ending at {t_end - gap:.6g} and {t_end:.6g} s "
+            f"(limit {tol_db} dB)")
+    return late
+
+
+def settled_power(t, x, freq, t_end, gap=SETTLE_GAP, tol_db=SETTLE_TOL_DB):
+    """Return |X|^2/2 of x at freq for the window ending at t_end, once settled."""
+    def power_at(end):
+        return abs(fundamental(t, x, freq, end)) ** 2 / 2
+    return require_settled(power_at, t_end, gap, tol_db)
