@@ -1,4 +1,4 @@
-"""Shared fixtures: run an ngspice deck from tests/cases once, run the CLI."""
+"""Shared test fixtures."""
 
 import contextlib
 import io
@@ -7,8 +7,10 @@ import shutil
 import subprocess
 from pathlib import Path
 
-for _var in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
-    os.environ.setdefault(_var, "2")  # this suite uses at most 2 cores
+# Limit the math libraries to two threads before numpy is first imported,
+# because the suite must use at most two cores.
+for _variable in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_variable, "2")
 
 import sys  # noqa: E402
 
@@ -29,6 +31,8 @@ def deck(tmp_path_factory):
         if name not in done:
             if shutil.which("ngspice") is None:
                 pytest.fail("ngspice is not on PATH")
+
+            # run the deck in its own folder
             work = tmp_path_factory.mktemp(name)
             shutil.copy(CASES / f"{name}.cir", work)
             proc = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=work,
@@ -42,7 +46,7 @@ def deck(tmp_path_factory):
 
 
 class Result:
-    """What one CLI run gave: exit status, figures, stdout and stderr."""
+    """Exit status, figures, stdout and stderr of one CLI run."""
 
     def __init__(self, status, out, err):
         self.status, self.out, self.err = status, out, err
@@ -56,6 +60,7 @@ def post(*argv):
     """Run thimble.post's main in this process and return a Result."""
     from thimble.post import main
 
+    # capture both streams and the exit status
     out, err = io.StringIO(), io.StringIO()
     status = 0
     with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
@@ -67,7 +72,7 @@ def post(*argv):
 
 
 def assert_failed(result, words):
-    """The run failed with one line on stderr that starts right and says `words`."""
+    """Assert that the run failed with one `thimble.post: ` line on stderr containing words."""
     assert result.status != 0
     assert result.out == ""
     lines = result.err.splitlines()

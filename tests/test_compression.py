@@ -1,4 +1,4 @@
-"""OP1dB on a Rapp-like curve with a known 1 dB point, and its failures."""
+"""Compression point tests."""
 
 import numpy as np
 import pytest
@@ -35,7 +35,7 @@ def test_rapp_curve_gives_its_1db_point(p):
 
 
 def test_interpolates_between_coarse_levels():
-    # Gain 10, 10, 9.5, 8.5 dB: 1 dB down is midway between the last two inputs.
+    # With gains of 10, 10, 9.5 and 8.5 dB, 1 dB down is midway between the last two inputs.
     got = compression([-20, -10, 0, 2], [-10, 0, 9.5, 10.5])
     assert got.ip1db_dbm == pytest.approx(1.0)
     assert got.op1db_dbm == pytest.approx(10.0)
@@ -43,7 +43,7 @@ def test_interpolates_between_coarse_levels():
 
 
 def test_first_crossing_counts_after_expansion():
-    # Gain 12, 12.1, 12.4, 10.5, 10 dB: 11 dB is crossed between -10 and -5 dBm.
+    # With gains of 12, 12.1, 12.4, 10.5 and 10 dB, 11 dB is crossed between -10 and -5 dBm.
     got = compression([-20, -15, -10, -5, 0], [-8, -2.9, 2.4, 5.5, 10.0])
     assert got.ip1db_dbm == pytest.approx(-10 + 5 * (12.4 - 11.0) / (12.4 - 10.5))
 

@@ -1,4 +1,4 @@
-"""The command line, kind by kind, on raw files from the decks in tests/cases."""
+"""Command line tests."""
 
 import shutil
 import subprocess
@@ -30,7 +30,7 @@ def expected_tone_pout_w():
     return abs(v) ** 2 / 200  # 0.5 |V|^2 Re(1/Z*) for Z = 50 - j50 ohm
 
 
-# large
+# large-signal kind
 
 def test_large_known_tone(tone):
     got = large(tone / "meas_tone.raw")
@@ -73,7 +73,8 @@ def test_large_wrong_sense_orientation_is_no_power(tone):
 
 
 def test_large_not_settled(deck):
-    # The compress deck steps its drive at 24 ns: windows ending 22 and 27 ns differ.
+    # The compress deck steps its drive at 24 ns, so the windows ending at 22 and
+    # 27 ns differ.
     raw = deck("meas_compress") / "meas_compress.raw"
     got = post("large", "--raw", raw, "--freq", F, "--pavail-dbm", -6, "--drive-start", 1e-9,
                "--end", 27e-9, "--supply-source", "vdd", "--vdd-node", "vdd",
@@ -115,9 +116,10 @@ def test_large_bad_files(tone, tmp_path):
     assert_failed(large(tmp_path / "none.raw"), "no raw file")
 
 
-# sp
+# sp kind
 
 def star_figures():
+    """Return the sp figures of the star deck, worked out from its Z matrix."""
     z = 40 + np.diag([20.0, 80.0, 30.0])
     s = (z - 50 * np.eye(3)) @ np.linalg.inv(z + 50 * np.eye(3))
     s11 = (s[0, 0] - s[0, 1] - s[1, 0] + s[1, 1]) / 2
@@ -130,6 +132,7 @@ def star_figures():
 
 
 def sp(folder, floor):
+    """Run the sp kind on the star deck with a current floor in mA."""
     return post("sp", "--raw", folder / "meas_sp.raw", "--idle", folder / "meas_sp_idle.raw",
                 "--supply-source", "vdd", "--min-current-ma", floor)
 
@@ -155,7 +158,7 @@ def test_sp_sweep_must_cover_the_bands(deck):
     assert_failed(got, "does not cover")
 
 
-# idle
+# idle kind
 
 def idle(raw, source, *extra, ranges="high,low,high", window=5e-9):
     return post("idle", "--raw", raw, "--supply-source", source,
@@ -165,7 +168,8 @@ def idle(raw, source, *extra, ranges="high,low,high", window=5e-9):
 
 def test_idle_high_phases_in_both_orders(deck):
     raw = deck("meas_idle") / "meas_idle.raw"
-    first, second = idle(raw, "vdd1"), idle(raw, "vdd2")  # 30 then 31 mA; 31 then 30
+    # The high phases of vdd1 draw 30 then 31 mA, and those of vdd2 31 then 30 mA.
+    first, second = idle(raw, "vdd1"), idle(raw, "vdd2")
     assert first.status == second.status == 0, first.err + second.err
     assert first.figures == pytest.approx(second.figures)
     assert first.figures["i_high_ma"] == pytest.approx(30.5, rel=1e-6)
@@ -189,7 +193,7 @@ def test_idle_bad_phases_fail(deck, ranges, window, words):
     assert_failed(got, words)
 
 
-# compress
+# compress kind
 
 LEVELS = [-25, -20, -15, -10, -6, -3, 0, 3, 6, 9]
 ENDS = [6e-9 * (k + 1) for k in range(10)]
@@ -250,7 +254,7 @@ def test_compress_bad_levels_fail(deck, levels, ends, words):
     assert_failed(compress(deck("meas_compress") / "meas_compress.raw", levels, ends), words)
 
 
-# the command itself
+# command and exit status
 
 def test_usage_errors_are_one_line():
     assert_failed(post("large", "--raw", "x.raw"), "required")

@@ -1,4 +1,4 @@
-"""Load power, supply power with ngspice's signs, dBm and PAE on known answers."""
+"""Power and PAE tests."""
 
 import numpy as np
 import pytest
@@ -39,7 +39,7 @@ def test_resistive_load_power_is_v_squared_over_2r():
 
 
 def test_reactive_load_counts_only_the_real_part():
-    # 50 - j50 ohm: |I|^2 R / 2 = |V|^2 / 200, half of what |V|^2 / 2R would say.
+    # Into 50 - j50 ohm, |I|^2 R / 2 = |V|^2 / 200, half of |V|^2 / 2R.
     t, v, i = load_waves(2.0, 50 - 50j)
     assert load_power(t, v, i, F, 3e-9) == pytest.approx(4 / 200, rel=1e-4)
     t, v, i = load_waves(2.0, -50j)
@@ -87,7 +87,7 @@ def test_supply_power_of_ngspice_source(deck):
 
 
 def test_pae_known_answer():
-    # 10 mW out for 1 mW available on 60 mW of supply: 15%.
+    # 10 mW out for 1 mW available on 60 mW of supply is 15%.
     assert pae_pct(10e-3, 1e-3, 60e-3) == pytest.approx(15.0)
     assert pae_pct(watts(10), watts(0), 0.09) == pytest.approx(10.0)
     for bad in (0.0, -0.06):

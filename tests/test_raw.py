@@ -1,4 +1,4 @@
-"""read_raw on ngspice files: both encodings, complex data, vector order, bad files."""
+"""Raw file reader tests."""
 
 import shutil
 
@@ -50,7 +50,8 @@ def test_sp_vectors_are_complex_with_a_real_frequency(deck, name):
 
 
 def test_sp_vector_s_i_j_is_wave_out_of_i_for_a_wave_into_j(deck):
-    # The deck is one-way: port 1 drives port 3 (S31 = 2), never back (S13 = 0).
+    # The deck is one-way, so port 1 drives port 3 (S31 = 2) and nothing comes
+    # back (S13 = 0).
     data = read_raw(deck("meas_sp_dir") / "meas_sp_dir.raw")
     np.testing.assert_allclose(data["s_3_1"], 2, atol=1e-9)
     np.testing.assert_allclose(data["s_3_2"], -2, atol=1e-9)
@@ -102,7 +103,8 @@ def test_garbled_ascii_value_fails(tone, tmp_path):
 def test_nan_in_a_required_vector_fails(tone, tmp_path):
     bad = corrupt(tone / "meas_tone_ascii.raw", tmp_path / "bad.raw",
                   lambda c: c.replace(b"\t1.600000000000000e+00\n", b"\tnan\n", 1))
-    read_raw(bad)  # a NaN in a vector nobody asked for is no error
+    # A NaN is allowed in a vector that is not required.
+    read_raw(bad)
     with pytest.raises(RawError, match="NaN"):
         read_raw(bad, required=["v(vdd)"])
 

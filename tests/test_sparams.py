@@ -1,4 +1,4 @@
-"""Mixed-mode reduction, Rollett K and delta, and the band figures."""
+"""S-parameter figure tests."""
 
 import numpy as np
 import pytest
@@ -37,8 +37,8 @@ def test_scikit_rf_agrees_with_the_formulas_on_a_random_3port():
 
 
 def test_ideal_differential_amplifier_has_known_k_and_delta():
-    # Output (v1 - v2)/sqrt(2) times g, back path r likewise, plus common mode that
-    # the differential two-port must ignore: S = [[0, r], [g, 0]].
+    # The output is g (v1 - v2) / sqrt(2) and the back path r likewise. The common
+    # mode on top must be ignored, which leaves S = [[0, r], [g, 0]].
     g, r, common = 4.0, 0.05, 0.3
     s3 = np.zeros((FREQ.size, 3, 3), dtype=complex)
     s3[:, 2, 0], s3[:, 2, 1] = g / np.sqrt(2) + common, -g / np.sqrt(2) + common
@@ -54,7 +54,7 @@ def test_ideal_differential_amplifier_has_known_k_and_delta():
 
 
 def test_matched_attenuator_k_and_delta():
-    # S11 = S22 = 0, S12 = S21 = a: K = (1 + a^4) / 2a^2, |delta| = a^2.
+    # With S11 = S22 = 0 and S12 = S21 = a, K = (1 + a^4) / 2a^2 and |delta| = a^2.
     k, delta = rollett(two_port(s12=0.5, s21=0.5))
     np.testing.assert_allclose(k, (1 + 0.5 ** 4) / (2 * 0.25))
     np.testing.assert_allclose(delta, 0.25)
@@ -135,7 +135,8 @@ def test_sweep_must_cover_every_band(lo, hi):
 
 
 def test_star_network_from_ngspice_matches_its_z_matrix(deck):
-    # Arms 20, 80, 30 ohm to a centre, 40 ohm to ground: Z_ij = 40 + (i == j) R_i.
+    # Arms of 20, 80 and 30 ohm meet at a centre with 40 ohm to ground, so
+    # Z_ij = 40 + (i == j) R_i.
     data = read_raw(deck("meas_sp") / "meas_sp.raw")
     freq, s3 = s_matrix(data)
     z = 40 + np.diag([20.0, 80.0, 30.0])

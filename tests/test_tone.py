@@ -1,4 +1,4 @@
-"""Fundamental phasors, window averages and the settling test."""
+"""Phasor, window and settling tests."""
 
 import numpy as np
 import pytest
@@ -31,15 +31,18 @@ def test_uniform_grid_interpolates_a_smooth_wave():
 def test_numpy_sinusoid_gives_amplitude_and_phase(amplitude, phase_deg):
     t = uneven_time(3e-9, 1.5e-12)
     x = 0.3 + amplitude * np.cos(2 * np.pi * F * t + np.radians(phase_deg))
-    x += 0.2 * amplitude * np.cos(2 * np.pi * 2 * F * t)  # a harmonic to reject
+
+    # add a second harmonic to reject
+    x += 0.2 * amplitude * np.cos(2 * np.pi * 2 * F * t)
+
     phasor = fundamental(t, x, F, 3e-9)
     assert abs(phasor) == pytest.approx(amplitude, rel=1e-3)
     assert np.degrees(np.angle(phasor)) == pytest.approx(phase_deg, abs=0.1)
 
 
 def test_ngspice_sinusoid_gives_amplitude_and_phase(deck):
-    # V1 is sin(0 1 26e9 1n 0 30): 1 V at 30 deg as a sine, -60 deg as a cosine,
-    # and its 1 ns delay is 26 whole cycles.
+    # V1 is sin(0 1 26e9 1n 0 30), which is 1 V at 30 deg as a sine and -60 deg
+    # as a cosine. Its 1 ns delay is 26 whole cycles, so the phase is unchanged.
     data = read_raw(deck("meas_tone") / "meas_tone.raw")
     for end in (5e-9, 11e-9):
         phasor = fundamental(data["time"], data["v(out)"], F, end)

@@ -1,4 +1,4 @@
-"""The figures of each bench kind, from raw files to a dict of named numbers."""
+"""Figures of each bench kind."""
 
 from dataclasses import dataclass
 
@@ -14,9 +14,11 @@ from thimble.tone import (CYCLES, SETTLE_GAP, require_settled, window_mean,
                           window_peak)
 
 GROUND = ("0", "gnd")
-IDLE_TAIL = 0.2          # sp: idle current over the last 20% of idle.raw
-IDLE_BEFORE_DRIVE = 1e-9  # large: idle supply power over 1 ns before drive
-RANGE_SPREAD = 0.05      # idle: phases of one range agree within 5%
+
+# measurement windows and limits
+IDLE_TAIL = 0.2  # share of the sp bench's idle run averaged for idle_ma
+IDLE_BEFORE_DRIVE = 1e-9  # idle supply window before the drive starts, in s
+RANGE_SPREAD = 0.05  # spread allowed between the phases of one range
 
 
 def node_vector(node):
@@ -62,7 +64,7 @@ class Load:
 
 @dataclass(frozen=True)
 class Supply:
-    """Supply voltage source (+ on `node`, - on ground)."""
+    """Supply voltage source, + on `node` and - on ground."""
     source: str
     node: str = None
 
@@ -73,7 +75,7 @@ class Supply:
         return [n for n in names if n]
 
     def current(self, data):
-        """Return the ngspice current of the source (negative when delivering)."""
+        """Return the ngspice current of the source, negative while it delivers power."""
         return data[source_current(self.source)]
 
     def voltage(self, data):
@@ -96,6 +98,7 @@ def _increasing(values, what):
 
 def sp_figures(sp_path, idle_path, supply_source, min_current_ma):
     """Return idle_ma and the small-signal figures of an sp bench."""
+    # average the idle current over the tail of the idle run
     idle = _read_tran(idle_path, [source_current(supply_source)])
     t = idle["time"]
     i_supply = np.abs(idle[source_current(supply_source)])
@@ -104,6 +107,7 @@ def sp_figures(sp_path, idle_path, supply_source, min_current_ma):
         raise MeasurementError(
             f"supply {supply_source} draws {idle_ma:.4g} mA at idle, below the "
             f"{min_current_ma:g} mA floor: the circuit is not powered")
+
     freq, s3 = s_matrix(read_raw(sp_path), path=sp_path)
     return {"idle_ma": idle_ma, **small_signal_figures(freq, differential_two_port(freq, s3))}
 
@@ -114,20 +118,28 @@ def _settled_pout(t, v, i, freq, end, earliest, what):
         raise MeasurementError(
             f"{what}: the settling test needs the windows ending at "
             f"{end - SETTLE_GAP:.6g} and {end:.6g} s, which start before {earliest:.6g} s")
-    return require_settled(lambda te: load_power(t, v, i, freq, te), end, what=what)
+    return require_settled(lambda window_end: load_power(t, v, i, freq, window_end),
+                           end, what=what)
 
 
 def large_figures(path, freq, pavail_dbm, drive_start, end, supply, load):
     """Return pout_dbm, gain_db, pae_pct, supply_mw and idle_mw of a large-signal bench."""
     data = _read_tran(path, supply.names() + load.names())
+
+    # measure the settled output power
     t, v, i = data["time"], load.voltage(data), load.current(data)
     pout_w = _settled_pout(t, v, i, freq, end, drive_start, "output level")
+
+    # measure the supply power over the same cycles
     v_dd, i_dd = supply.voltage(data), supply.current(data)
     pdc_w = supply_power_cycles(t, v_dd, i_dd, freq, end)
+
+    # measure the idle power just before the drive
     if drive_start - IDLE_BEFORE_DRIVE < t[0]:
         raise MeasurementError(f"drive starts at {drive_start:.6g} s, leaving "
                                "less than 1 ns of idle to measure")
     idle_w = supply_power(t, v_dd, i_dd, drive_start - IDLE_BEFORE_DRIVE, drive_start)
+
     pout_dbm = dbm(pout_w)
     return {
         "pout_dbm": pout_dbm,
@@ -141,13 +153,15 @@ def large_figures(path, freq, pavail_dbm, drive_start, end, supply, load):
 def compress_figures(path, freq, levels_dbm, level_ends, load, supply=None):
     """Return op1db_dbm, ip1db_dbm, gain_ss_db and pout_K_dbm of a stepped drive.
 
-    With a supply, also supply_K_mw and pae_K_pct of each level K.
+    With a supply, supply_K_mw and pae_K_pct of each level K are added.
     """
     level_ends = _increasing(level_ends, "level ends")
     if len(levels_dbm) != len(level_ends):
         raise MeasurementError(f"{len(levels_dbm)} levels but {len(level_ends)} level ends")
     data = _read_tran(path, load.names() + (supply.names() if supply else []))
     t, v, i = data["time"], load.voltage(data), load.current(data)
+
+    # measure each level at the end of its step
     pouts, extra = [], {}
     for k, (level, end) in enumerate(zip(levels_dbm, level_ends)):
         earliest = level_ends[k - 1] if k else t[0]
@@ -157,6 +171,8 @@ def compress_figures(path, freq, levels_dbm, level_ends, load, supply=None):
             pdc_w = supply_power_cycles(t, supply.voltage(data), supply.current(data), freq, end)
             extra[f"supply_{k}_mw"] = 1e3 * pdc_w
             extra[f"pae_{k}_pct"] = pae_pct(pout_w, watts(level), pdc_w)
+
+    # collect the figures
     result = compression(levels_dbm, pouts)
     out = {"op1db_dbm": result.op1db_dbm, "ip1db_dbm": result.ip1db_dbm,
            "gain_ss_db": result.gain_ss_db}
@@ -166,7 +182,7 @@ def compress_figures(path, freq, levels_dbm, level_ends, load, supply=None):
 
 
 def range_current(currents_ma, what):
-    """Return the mean of one range's phase currents, which must agree within 5%."""
+    """Return the mean phase current of one range, whose phases must agree within RANGE_SPREAD."""
     if not currents_ma:
         raise MeasurementError(f"no {what} phase among the ranges")
     low, high = min(currents_ma), max(currents_ma)
@@ -179,21 +195,25 @@ def range_current(currents_ma, what):
 
 def idle_figures(path, supply_source, phase_ends, ranges, window, load):
     """Return i_high_ma, i_low_ma, current_ratio_pct and out_peak_mv of an idle bench."""
+    # check the phases
     phase_ends = _increasing(phase_ends, "phase ends")
     ranges = [r.lower() for r in ranges]
     if len(ranges) != len(phase_ends) or set(ranges) - {"high", "low"}:
         raise MeasurementError("give one range, high or low, for each phase end")
-    for rng in ("high", "low"):
-        if rng not in ranges:
-            raise MeasurementError(f"no {rng} phase among the ranges")
+    for range_name in ("high", "low"):
+        if range_name not in ranges:
+            raise MeasurementError(f"no {range_name} phase among the ranges")
     if not window > 0:
         raise MeasurementError(f"window must be positive, not {window}")
+
     supply = Supply(supply_source)
     data = _read_tran(path, supply.names() + load.names())
     t, v = data["time"], load.voltage(data)
     delivered = -supply.current(data)
+
+    # average the current and find the output peak in each phase
     currents, peak = {"high": [], "low": []}, 0.0
-    for k, (rng, end) in enumerate(zip(ranges, phase_ends)):
+    for k, (range_name, end) in enumerate(zip(ranges, phase_ends)):
         start = end - window
         if start < (phase_ends[k - 1] if k else t[0]):
             raise MeasurementError(f"phase {k} is shorter than the {window:g} s window")
@@ -202,8 +222,9 @@ def idle_figures(path, supply_source, phase_ends, ranges, window, load):
             raise MeasurementError(
                 f"supply {supply_source} delivers {current_ma:.4g} mA in phase {k}: "
                 "it must be + on the supply node, - on ground")
-        currents[rng].append(current_ma)
+        currents[range_name].append(current_ma)
         peak = max(peak, window_peak(t, v, start, end))
+
     i_high = range_current(currents["high"], "high")
     i_low = range_current(currents["low"], "low")
     return {"i_high_ma": i_high, "i_low_ma": i_low,

@@ -1,9 +1,4 @@
-"""Command line: python -m thimble.post KIND --raw PATH [options].
-
-Prints one `name = number` line a figure on stdout.  A measurement that
-cannot be made prints one line `thimble.post: why` on stderr, no figure, and
-exits non-zero.
-"""
+"""Bench figures command line."""
 
 import argparse
 import math
@@ -16,6 +11,7 @@ from thimble.figures import (Load, Supply, compress_figures, idle_figures,
 from thimble.power import SENSE_FLOWS, SENSE_INTO_LOAD
 
 PROG = "thimble.post"
+DESCRIPTION = "Command line: python -m thimble.post KIND --raw PATH [options]."
 NEGATIVE_VALUE = re.compile(r"^-[\d.]")
 
 
@@ -53,15 +49,17 @@ def add_load(sub, sense=True):
 
 
 def parser():
-    top = Parser(prog=PROG, description=__doc__.splitlines()[0])
+    top = Parser(prog=PROG, description=DESCRIPTION)
     kinds = top.add_subparsers(dest="kind", required=True, parser_class=Parser)
 
+    # add the sp kind
     sp = kinds.add_parser("sp", help="small-signal figures from an sp analysis")
     sp.add_argument("--raw", required=True)
     sp.add_argument("--idle", required=True, help="no-drive transient saved before the sp")
     sp.add_argument("--supply-source", required=True)
     sp.add_argument("--min-current-ma", type=float, required=True)
 
+    # add the large kind
     large = kinds.add_parser("large", help="output power, gain, PAE, supply power")
     large.add_argument("--raw", required=True)
     large.add_argument("--freq", type=float, required=True)
@@ -72,6 +70,7 @@ def parser():
     large.add_argument("--vdd-node", required=True)
     add_load(large)
 
+    # add the compress kind
     comp = kinds.add_parser("compress", help="OP1dB from a stepped drive")
     comp.add_argument("--raw", required=True)
     comp.add_argument("--freq", type=float, required=True)
@@ -81,6 +80,7 @@ def parser():
     comp.add_argument("--vdd-node")
     add_load(comp)
 
+    # add the idle kind
     idle = kinds.add_parser("idle", help="supply current of each range, quiet output")
     idle.add_argument("--raw", required=True)
     idle.add_argument("--supply-source", required=True)
@@ -94,8 +94,8 @@ def parser():
 def join_negative_values(argv):
     """Glue an option to a value that starts with a minus sign.
 
-    argparse would take `-20,-15` or `-1e-3` for an option; every option here
-    but --help takes a value, so `--levels-dbm -20,-15` becomes
+    argparse would take `-20,-15` or `-1e-3` for an option. Every option here
+    except --help takes a value, so `--levels-dbm -20,-15` is rewritten as
     `--levels-dbm=-20,-15`.
     """
     out, argv = [], list(argv)
@@ -114,10 +114,12 @@ def measure(args):
     if args.kind == "idle":
         return idle_figures(args.raw, args.supply_source, args.phase_ends, args.ranges,
                             args.window, Load(args.load_plus, args.load_minus))
+
     load = Load(args.load_plus, args.load_minus, args.load_sense, args.sense_flow)
     if args.kind == "large":
         return large_figures(args.raw, args.freq, args.pavail_dbm, args.drive_start,
                              args.end, Supply(args.supply_source, args.vdd_node), load)
+
     if (args.supply_source is None) != (args.vdd_node is None):
         raise MeasurementError("give both --supply-source and --vdd-node, or neither")
     supply = Supply(args.supply_source, args.vdd_node) if args.supply_source else None
@@ -126,16 +128,28 @@ def measure(args):
 
 
 def main(argv=None):
+    """Print one `name = number` line for each figure on stdout.
+
+    A failed measurement prints one `thimble.post: reason` line on stderr and
+    no figure, and exits with status 1 (2 for a usage error, 3 for an
+    internal error).
+    """
     args = parser().parse_args(join_negative_values(sys.argv[1:] if argv is None else argv))
+
+    # measure, failing in one line
     try:
         result = measure(args)
     except MeasurementError as err:
         fail(str(err).replace("\n", " "))
-    except Exception as err:  # a bug: still one line, and a distinct status
+    except Exception as err:
+        # Report a bug in one line as well, with status 3 to set it apart.
         fail(f"internal error: {type(err).__name__}: {err}".replace("\n", " "), status=3)
+
     bad = [name for name, value in result.items() if math.isnan(value)]
     if bad:
         fail(f"{', '.join(bad)} came out NaN")
+
+    # print the figures
     for name, value in result.items():
         print(f"{name} = {float(value):.10g}")
     return 0

@@ -1,26 +1,18 @@
-"""Load power at the fundamental, supply power, dBm and PAE.
-
-ngspice's current of a voltage source, i(NAME), is positive flowing from the
-source's + node through the source to its - node.  So:
-- a 0 V sense source in series with the load reads the load current with a
-  sign that depends on how the bench placed it; the caller states it
-  (SENSE_INTO_LOAD or SENSE_OUT_OF_LOAD), the code never guesses;
-- a supply source with + on the supply node and - on ground reads negative
-  while it delivers power, so the power it delivers is -v * i.
-"""
+"""Load power, supply power and PAE."""
 
 import numpy as np
 
 from thimble import MeasurementError
 from thimble.tone import CYCLES, fundamental, window, window_mean
 
+# sense source orientations
 SENSE_INTO_LOAD = "into-load"
 SENSE_OUT_OF_LOAD = "out-of-load"
 SENSE_FLOWS = (SENSE_INTO_LOAD, SENSE_OUT_OF_LOAD)
 
 
 def dbm(watts):
-    """Return watts in dBm; the power must be positive."""
+    """Return watts in dBm, raising MeasurementError unless the power is positive."""
     if not watts > 0:
         raise MeasurementError(f"power {watts:.6g} W is not positive, "
                                "so it has no dBm value")
@@ -33,7 +25,12 @@ def watts(p_dbm):
 
 
 def load_current(i_sense, flow=SENSE_INTO_LOAD):
-    """Return the current into the load from the sense source's i(NAME)."""
+    """Return the current into the load from i(NAME) of the 0 V sense source.
+
+    ngspice's i(NAME) is positive from the source's + node through the source
+    to its - node. Its sign therefore depends on how the bench placed the
+    source, and the caller must state the flow.
+    """
     if flow == SENSE_INTO_LOAD:
         return i_sense
     if flow == SENSE_OUT_OF_LOAD:
@@ -44,7 +41,7 @@ def load_current(i_sense, flow=SENSE_INTO_LOAD):
 def load_power(t, v, i, freq, t_end, cycles=CYCLES):
     """Return 0.5 Re(V conj(I)) in W over the whole cycles ending at t_end.
 
-    v is the load voltage, i the current into the load.
+    v is the load voltage and i the current into the load.
     """
     v_ph = fundamental(t, v, freq, t_end, cycles)
     i_ph = fundamental(t, i, freq, t_end, cycles)
@@ -52,10 +49,10 @@ def load_power(t, v, i, freq, t_end, cycles=CYCLES):
 
 
 def supply_power(t, v, i, t_start, t_end):
-    """Return the mean power a supply source delivers over [t_start, t_end].
+    """Return the mean power in W that a supply source delivers over [t_start, t_end].
 
-    v is its + node voltage (- on ground), i its ngspice current i(NAME),
-    negative while it delivers power.
+    v is the voltage of its + node with - on ground, and i is its ngspice
+    current i(NAME), which is negative while the source delivers power.
     """
     return window_mean(t, -v * i, t_start, t_end)
 

@@ -1,4 +1,4 @@
-"""Read ngspice raw files (binary or ascii, real or complex) into arrays."""
+"""ngspice raw file reader."""
 
 import os
 
@@ -6,28 +6,31 @@ import numpy as np
 
 from thimble import MeasurementError
 
+BINARY_MARKER = b"\nBinary:\n"
+
 
 class RawError(MeasurementError):
-    """The raw file is missing, empty, garbled, or lacks a vector."""
+    """The raw file is missing, empty, garbled or lacks a vector."""
 
 
 def read_raw(path, required=()):
-    """Return the vectors of the one plot in the raw file at `path`.
+    """Return the vectors of the single plot in a raw file, keyed by lower-case name.
 
-    Keys are the lower-case vector names as ngspice writes them, for example
-    `time`, `v(out)`, `i(vsense)`, `frequency` or `s_2_1`.  Vectors are float
-    arrays, or complex arrays for a complex plot (an sp or ac analysis), whose
-    real axis (`frequency`) is returned as float.  Each name in `required`
-    must be present and finite, and so must the axis.
+    Vectors of a complex plot (sp or ac) are complex arrays, but the frequency
+    axis is returned as float. RawError is raised unless the axis and every
+    name in `required` are present and finite.
     """
     path = os.fspath(path)
     if not os.path.isfile(path):
         raise RawError(f"no raw file at {path}")
     if os.path.getsize(path) == 0:
         raise RawError(f"{path} is empty")
+
     raw = _parse(path)
     _check_binary_size(path, raw)
     data = _vectors(path, raw)
+
+    # check the axis and the required vectors
     axis = next(iter(data))
     for name in (axis, *required):
         vector(data, name, path)
@@ -35,7 +38,7 @@ def read_raw(path, required=()):
 
 
 def vector(data, name, path="the raw file"):
-    """Return vector `name` of `data`, which must be present and finite."""
+    """Return vector `name` of `data`, raising RawError if it is missing or not finite."""
     key = name.lower()
     if key not in data:
         raise RawError(f"{path} has no vector {key}")
@@ -46,14 +49,15 @@ def vector(data, name, path="the raw file"):
 
 
 def _parse(path):
-    # spicelib is quiet with verbose=False and raises on short data.
     from spicelib import RawRead
 
+    # spicelib raises many exception types on bad input, so catch them all here.
     try:
         raw = RawRead(path, dialect="ngspice", verbose=False)
-    except Exception as err:  # spicelib raises many types on bad input
+    except Exception as err:
         raise RawError(f"{path} is not a readable ngspice raw file "
                        f"({type(err).__name__}: {err})") from err
+
     if raw.get_nr_plots() != 1:
         raise RawError(f"{path} holds {raw.get_nr_plots()} plots; "
                        "write one analysis to a file")
@@ -73,17 +77,18 @@ def _is_complex(raw):
 
 
 def _check_binary_size(path, raw):
-    # A binary section must hold exactly points x variables values.
     with open(path, "rb") as handle:
         content = handle.read()
-    marker = content.find(b"\nBinary:\n")
+    marker = content.find(BINARY_MARKER)
     if marker < 0:
         return
+
+    # expect points x variables values of 8 or 16 bytes
     points = _header_number(path, raw, "No. Points")
     variables = _header_number(path, raw, "No. Variables")
     width = 16 if _is_complex(raw) else 8
     expected = points * variables * width
-    actual = len(content) - (marker + len(b"\nBinary:\n"))
+    actual = len(content) - (marker + len(BINARY_MARKER))
     if actual != expected:
         raise RawError(f"{path}: binary data holds {actual} bytes where the "
                        f"header promises {expected}")
@@ -96,6 +101,7 @@ def _vectors(path, raw):
     if len(names) != variables or not names:
         raise RawError(f"{path}: header promises {variables} vectors but "
                        f"lists {len(names)}")
+
     data = {}
     for index, name in enumerate(names):
         key = name.lower()
@@ -105,6 +111,8 @@ def _vectors(path, raw):
         if values.shape != (points,):
             raise RawError(f"{path}: vector {key} holds {values.size} points "
                            f"where the header promises {points}")
+
+        # make the axis of a complex plot real
         if index == 0 and np.iscomplexobj(values):
             if np.any(values.imag != 0):
                 raise RawError(f"{path}: axis {key} is not real")

@@ -1,9 +1,4 @@
-"""S-parameter figures of the differential-input, single-ended-output driver.
-
-ngspice's sp analysis writes S_ij as the vector `s_i_j` (wave out of port i
-for a wave into port j), all ports here at 50 ohm: port 1 = inp, port 2 = inn,
-port 3 = out.
-"""
+"""S-parameter figures."""
 
 import numpy as np
 import skrf
@@ -12,16 +7,24 @@ from thimble import MeasurementError
 from thimble.raw import vector
 
 Z0 = 50.0
+
+# bands and spot frequency in Hz
 BAND = (22e9, 30e9)
 STABILITY_BAND = (1e9, 60e9)
 GAIN_AT = 26e9
 
 
 def s_matrix(data, ports=3, path="the raw file"):
-    """Return (frequency in Hz, S of shape (points, ports, ports)) from read_raw data."""
+    """Return (frequency in Hz, S of shape (points, ports, ports)) from read_raw data.
+
+    ngspice writes S_ij, the wave out of port i for a wave into port j, as the
+    vector s_i_j. The driver's ports are 1 (inp), 2 (inn) and 3 (out), all at
+    50 ohm.
+    """
     freq = vector(data, "frequency", path)
     if np.any(np.diff(freq) <= 0):
         raise MeasurementError(f"{path}: frequency is not increasing")
+
     s = np.empty((freq.size, ports, ports), dtype=complex)
     for row in range(ports):
         for col in range(ports):
@@ -32,14 +35,16 @@ def s_matrix(data, ports=3, path="the raw file"):
 def differential_two_port(freq, s3):
     """Return the 2-port S (points, 2, 2) from the differential input to the output.
 
-    Ports 1 and 2 of s3 form the differential input (100 ohm reference), port 3
-    is the single-ended output (50 ohm); the common-mode input is terminated in
-    its 25 ohm reference.  scikit-rf's se2gmm keeps the last port of a 3-port
-    single-ended and orders the result as (differential, common, output).
+    Ports 1 and 2 of s3 form the differential input (100 ohm reference) and
+    port 3 is the single-ended output (50 ohm). The common-mode input is
+    terminated in its 25 ohm reference.
     """
     net = skrf.Network(frequency=skrf.Frequency.from_f(freq, unit="hz"),
                        s=np.asarray(s3, dtype=complex), z0=Z0)
     net.se2gmm(p=1)
+
+    # se2gmm leaves the last port single-ended and orders the ports as
+    # differential, common and output, so keep the first and last.
     keep = [0, 2]
     return net.s[:, keep][:, :, keep]
 
@@ -65,33 +70,38 @@ def db(x):
 
 
 def band_values(freq, y, lo, hi):
-    """Return y at every point of [lo, hi], the band edges interpolated in.
+    """Return y at every point of [lo, hi], with the band edges interpolated.
 
-    The data must cover the band (a relative slack of 1e-9 for rounding).
+    The sweep must cover the band, to a relative slack of 1e-9 for rounding.
     """
     slack = 1e-9 * hi
     if freq[0] > lo + slack or freq[-1] < hi - slack:
         raise MeasurementError(
             f"the sweep {freq[0]:.6g} to {freq[-1]:.6g} Hz does not cover "
             f"{lo:.6g} to {hi:.6g} Hz")
+
     inside = (freq > lo + slack) & (freq < hi - slack)
     edges = [_edge_value(freq, y, f, slack) for f in (lo, hi)]
     return np.concatenate(([edges[0]], y[inside], [edges[1]]))
 
 
 def _edge_value(freq, y, f, slack):
+    # use a sweep point on the edge
     nearest = int(np.argmin(np.abs(freq - f)))
     if abs(freq[nearest] - f) <= slack:
         return y[nearest]
+
+    # K is infinite where S12 S21 is zero, and np.interp cannot blend an
+    # infinite value, so the larger neighbour is taken instead.
     above = int(np.searchsorted(freq, f))
     pair = y[above - 1:above + 1]
-    if not np.all(np.isfinite(pair)):  # K is infinite where S12 S21 = 0
+    if not np.all(np.isfinite(pair)):
         return np.max(pair)
     return np.interp(f, freq[above - 1:above + 1], pair)
 
 
 def value_at(freq, y, f):
-    """Return y interpolated linearly at frequency f, which the data must cover."""
+    """Return y interpolated linearly at frequency f, which the sweep must cover."""
     return float(band_values(freq, y, f, f)[0])
 
 

@@ -1,18 +1,16 @@
-"""Fundamental phasors, window averages and the settling test.
-
-A phasor X of frequency f stands for the waveform Re(X exp(j 2 pi f t)), with
-t the simulation's own time: amplitude |X|, phase angle(X) in the cosine
-convention.
-"""
+"""Fundamental phasors and settling."""
 
 import numpy as np
 from scipy.interpolate import CubicSpline
 
 from thimble import MeasurementError
 
+# phasor windows
 CYCLES = 10
 POINTS_PER_CYCLE = 128
 MIN_RAW_POINTS_PER_CYCLE = 8
+
+# settling test
 SETTLE_GAP = 5e-9
 SETTLE_TOL_DB = 0.05
 
@@ -27,7 +25,7 @@ def window(freq, t_end, cycles=CYCLES):
 
 
 def check_span(t, t_start, t_end, what="the window"):
-    """Fail unless the time axis t covers t_start..t_end."""
+    """Raise MeasurementError unless t increases and covers t_start to t_end."""
     tol = 1e-9 * max(t_end - t_start, 1e-15)
     if t.size < 2 or t[0] > t_start + tol or t[-1] < t_end - tol:
         first, last = (t[0], t[-1]) if t.size else (np.nan, np.nan)
@@ -41,22 +39,33 @@ def check_span(t, t_start, t_end, what="the window"):
 def resample(t, x, t_start, t_end, count):
     """Return `count` uniform samples of x on [t_start, t_end), by cubic spline."""
     check_span(t, t_start, t_end)
+
+    # take the window and three points either side
     lo = max(np.searchsorted(t, t_start, side="right") - 3, 0)
     hi = min(np.searchsorted(t, t_end, side="left") + 3, t.size)
     ts, xs = t[lo:hi], x[lo:hi]
-    keep = np.append(np.diff(ts) > 0, True)  # drop repeated time points
+
+    # drop repeated time points
+    keep = np.append(np.diff(ts) > 0, True)
     ts, xs = ts[keep], xs[keep]
     if ts.size < 4:
         raise MeasurementError("too few time points in the window to interpolate")
+
     grid = t_start + (t_end - t_start) * np.arange(count) / count
     return CubicSpline(ts, xs)(grid)
 
 
 def fundamental(t, x, freq, t_end, cycles=CYCLES,
                 points_per_cycle=POINTS_PER_CYCLE):
-    """Return the phasor of x at freq over `cycles` whole cycles ending at t_end."""
+    """Return the phasor X of x at freq over `cycles` whole cycles ending at t_end.
+
+    X stands for Re(X exp(j 2 pi f t)) with t the simulation time, so |X| is
+    the amplitude and angle(X) the phase of a cosine.
+    """
     if points_per_cycle < 64:
         raise MeasurementError("at least 64 points a cycle are needed")
+
+    # check the window and the time step
     t_start, t_end = window(freq, t_end, cycles)
     check_span(t, t_start, t_end, f"too few cycles: the {cycles}-cycle window")
     raw_points = np.count_nonzero((t >= t_start) & (t <= t_end))
@@ -64,6 +73,8 @@ def fundamental(t, x, freq, t_end, cycles=CYCLES,
         raise MeasurementError(
             f"time step too coarse: {raw_points} simulated points in "
             f"{cycles} cycles, fewer than {MIN_RAW_POINTS_PER_CYCLE} a cycle")
+
+    # project the uniform samples onto the fundamental
     count = int(cycles * points_per_cycle)
     grid = t_start + (t_end - t_start) * np.arange(count) / count
     samples = resample(t, x, t_start, t_end, count)
@@ -71,7 +82,7 @@ def fundamental(t, x, freq, t_end, cycles=CYCLES,
 
 
 def window_mean(t, x, t_start, t_end):
-    """Return the time average of x over [t_start, t_end] (x linear between points)."""
+    """Return the time average of x over [t_start, t_end], x linear between points."""
     if not t_end > t_start:
         raise MeasurementError(f"empty window {t_start:.6g} to {t_end:.6g} s")
     check_span(t, t_start, t_end)
@@ -96,10 +107,10 @@ def _clip(t, x, t_start, t_end):
 
 def require_settled(power_at, t_end, gap=SETTLE_GAP, tol_db=SETTLE_TOL_DB,
                     what="level"):
-    """Return power_at(t_end) after checking it against power_at(t_end - gap).
+    """Return power_at(t_end), the fundamental power of the window ending at t_end.
 
-    power_at(t) gives the fundamental power of the window ending at t.  The
-    two must agree within tol_db, else the level has not settled.
+    MeasurementError is raised unless it is positive and within tol_db of
+    power_at(t_end - gap).
     """
     late = power_at(t_end)
     early = power_at(t_end - gap)
@@ -107,6 +118,7 @@ def require_settled(power_at, t_end, gap=SETTLE_GAP, tol_db=SETTLE_TOL_DB,
         raise MeasurementError(f"{what}: fundamental power is not positive "
                                f"({early:.6g} then {late:.6g} W); check the load "
                                "nodes and the sense orientation")
+
     change = 10 * np.log10(late / early)
     if not abs(change) <= tol_db:
         raise MeasurementError(
@@ -117,7 +129,8 @@ def require_settled(power_at, t_end, gap=SETTLE_GAP, tol_db=SETTLE_TOL_DB,
 
 
 def settled_power(t, x, freq, t_end, gap=SETTLE_GAP, tol_db=SETTLE_TOL_DB):
-    """Return |X|^2/2 of x at freq for the window ending at t_end, once settled."""
+    """Return |X|^2 / 2 of x at freq for the window ending at t_end, once settled."""
     def power_at(end):
         return abs(fundamental(t, x, freq, end)) ** 2 / 2
+
     return require_settled(power_at, t_end, gap, tol_db)
