@@ -109,36 +109,37 @@ def line_constants(short, open_end, omega):
     return z0, gamma.imag / omega, gamma.imag / (2 * gamma.real)
 
 
+def run_passive(name, tmp_path_factory, report):
+    workdir = tmp_path_factory.mktemp(name)
+    run_deck(f"passive_{name}.cir", workdir, report)
+    return {
+        "dc": load_wrdata(workdir / f"passive_{name}_dc.dat"),
+        "ac": load_wrdata(workdir / f"passive_{name}_ac.dat"),
+    }
+
+
 @pytest.fixture(scope="module")
 def spiral(tmp_path_factory, report):
-    workdir = tmp_path_factory.mktemp("spiral")
-    run_deck("passive_spiral.cir", workdir, report)
-    return {
-        "dc": load_wrdata(workdir / "passive_spiral_dc.dat"),
-        "ac": load_wrdata(workdir / "passive_spiral_ac.dat"),
-    }
+    return run_passive("spiral", tmp_path_factory, report)
 
 
 @pytest.fixture(scope="module")
 def guanella(tmp_path_factory, report):
-    workdir = tmp_path_factory.mktemp("guanella")
-    run_deck("passive_guanella.cir", workdir, report)
-    return {
-        "dc": load_wrdata(workdir / "passive_guanella_dc.dat"),
-        "ac": load_wrdata(workdir / "passive_guanella_ac.dat"),
-    }
+    return run_passive("guanella", tmp_path_factory, report)
 
 
 # spiral
 
 
+def inductance_and_q(data, column):
+    impedance = complex_column(data, column)[at_frequency(data, SPIRAL_FREQUENCY)]
+    return impedance.imag / (2 * np.pi * SPIRAL_FREQUENCY), impedance.imag / impedance.real
+
+
 @pytest.mark.parametrize("index, inductance", list(enumerate(SPIRAL_VALUES, start=1)))
 def test_spiral_inductance_and_q(spiral, report, index, inductance):
     data = spiral["ac"]
-    point = at_frequency(data, SPIRAL_FREQUENCY)
-    impedance = complex_column(data, f"s{index}")[point]
-    measured = impedance.imag / (2 * np.pi * SPIRAL_FREQUENCY)
-    quality = impedance.imag / impedance.real
+    measured, quality = inductance_and_q(data, f"s{index}")
     report(f"spiral l={inductance * 1e9:.3g} nH at 26 GHz: L {measured * 1e9:.4f} nH, Q {quality:.2f}")
     for frequency in BAND:
         edge = complex_column(data, f"s{index}")[at_frequency(data, frequency)]
@@ -156,11 +157,7 @@ def test_spiral_dc_resistance(spiral, report, index, inductance):
 
 
 def test_spiral_one_port(spiral, report):
-    data = spiral["ac"]
-    point = at_frequency(data, SPIRAL_FREQUENCY)
-    impedance = complex_column(data, "o2")[point]
-    measured = impedance.imag / (2 * np.pi * SPIRAL_FREQUENCY)
-    quality = impedance.imag / impedance.real
+    measured, quality = inductance_and_q(spiral["ac"], "o2")
     report(f"spiral 1 nH, n and sub grounded, at 26 GHz: L {measured * 1e9:.3f} nH, Q {quality:.2f}")
 
     # The capacitance at p raises the one-port value but must not swamp it.
@@ -169,11 +166,7 @@ def test_spiral_one_port(spiral, report):
 
 @pytest.mark.parametrize("index, inductance", list(enumerate(SPIRAL_CT_VALUES, start=1)))
 def test_spiral_ct_inductance(spiral, report, index, inductance):
-    data = spiral["ac"]
-    point = at_frequency(data, SPIRAL_FREQUENCY)
-    impedance = complex_column(data, f"c{index}")[point]
-    measured = impedance.imag / (2 * np.pi * SPIRAL_FREQUENCY)
-    quality = impedance.imag / impedance.real
+    measured, quality = inductance_and_q(spiral["ac"], f"c{index}")
     report(f"spiral_ct l={inductance * 1e9:g} nH p to n at 26 GHz: L {measured * 1e9:.4f} nH, Q {quality:.2f}")
     assert abs(measured / inductance - 1) <= 0.05
     assert abs(quality - 12) <= 1

@@ -42,7 +42,39 @@ Transformers for Broadband K/Ka Power Amplifiers in Bulk CMOS, section 3.3).
 
 ## Results
 
-RESULTS_TABLE
+The figures below are the worst of every corner (tt, slow_cold, fast_hot), every
+temperature a row names and every mismatch sample. They come from
+`signoff run signoff/thimble.toml` of 2026-12-21 (its `spec/table.md`), on the
+schematic netlists with 10 fF estimated wire loads, so every figure is marked
+schematic. The drawn core and the model are not built yet. The last row is the
+project's own and holds the low range's band (doc/design_review.rst, S1).
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Small-signal gain, 22 to 30 GHz, high range | at least 10 dB | 17.0 dB | slow_cold temp=85 | schematic |
+| Input return loss, 22 to 30 GHz, high range | at most -7 dB | -9.2 dB | fast_hot temp=-20 | schematic |
+| Rollett K, 1 to 60 GHz, high range | at least 1 | 5.62 | slow_cold temp=-20 | schematic |
+| Rollett \|delta\|, 1 to 60 GHz, high range | at most 1 | 0.88 | fast_hot temp=-20 | schematic |
+| Small-signal gain at 26 GHz, low range | at least 8 dB | 16.6 dB | slow_cold temp=85 | schematic |
+| Input return loss, 22 to 30 GHz, low range | at most -7 dB | -9.3 dB | tt temp=-20 | schematic |
+| Rollett K, 1 to 60 GHz, low range | at least 1 | 15.30 | slow_cold temp=-20 | schematic |
+| Rollett \|delta\|, 1 to 60 GHz, low range | at most 1 | 0.88 | fast_hot temp=-20 | schematic |
+| Output power at -3 dBm drive, 22 GHz, high range | at least 5 dBm | 9.7 dBm | slow_cold | schematic |
+| Output power at -3 dBm drive, 26 GHz, high range (main function at every corner) | at least 5 dBm | 12.0 dBm | slow_cold | schematic |
+| Output power at -3 dBm drive, 30 GHz, high range | at least 5 dBm | 12.4 dBm | slow_cold | schematic |
+| PAE at -3 dBm drive, 26 GHz, high range | at least 6 % | 19.8 % | fast_hot | schematic |
+| Supply power, the larger of idle and -3 dBm drive at 26 GHz, high range | at most 75 mW | 71.6 mW | tt | schematic |
+| Whole circuit at the typical corner: output power at -3 dBm drive, 26 GHz | at least 5 dBm | 12.1 dBm | tt | schematic |
+| Low-range supply current as a share of high-range | at most 40 % | 37.6 % | fast_hot | schematic |
+| Output 1 dB compression point at 26 GHz, low range | at least -4 dBm | 6.7 dBm | slow_cold | schematic |
+| Output peak with no drive, after the supply ramp and each range change | at most 5 mV | 4.6e-07 mV | slow_cold | schematic |
+| Model OP1dB against the transistors at 26 GHz, high range | at most 0.5 dB | not built | - | model |
+| Small-signal gain, 22 to 30 GHz, high range, mismatch | at least 10 dB | 22.7 dB | tt sample 5 | schematic |
+| Low-range supply current share, mismatch | at most 40 % | 37.8 % | tt sample 4 | schematic |
+| Output power at -3 dBm drive, 26 GHz, high range, mismatch | at least 5 dBm | 11.8 dBm | tt sample 2 | schematic |
+| Output power at -3 dBm drive, 26 GHz, high range (stretch) | at least 7 dBm | 12.0 dBm | slow_cold | schematic |
+| 64-QAM 4 GBd EVM at 4 dB below OP1dB, from the model (stretch) | at most -25 dB | not built | - | model |
+| Small-signal gain, 22 to 30 GHz, low range | at least 8 dB | 11.9 dB | slow_cold temp=85 | schematic |
 
 ## Running it
 
