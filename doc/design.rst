@@ -12,7 +12,9 @@ Operating point
 ---------------
 
 The table gives the design values at the typical corner (1.6 V, 27 C) in the
-high range. The low range scales both reference currents by about 0.35.
+high range. The low range scales both reference currents by about 0.35. In the
+sign-off run of 2026-12-21 the idle bench reads 27.4 mA of supply current in
+the high range and 10.2 mA in the low range at tt.
 
 ============================  ================  ==========================
 Device                        Size              Bias

@@ -34,3 +34,12 @@ with ``malloc_consolidate(): unaligned fastbin chunk detected`` or returned
 S-parameters about 50 dB low, with no error. The same deck with the two
 analyses swapped gives the expected S-parameters, so the benches now run
 ``.sp`` first and the transient after it.
+
+Low-range compression not reached
+---------------------------------
+
+The first compress_low run at tt stepped the drive from -34 to -14 dBm and
+failed with "compression never reached". The gain had fallen only 0.45 dB at
+-14 dBm, where the output was already 7.7 dBm, because the output stage moves
+into class AB and its current rises with the drive. The levels now run from
+-30 to -5 dBm, and the same run finds an OP1dB of 8.2 dBm.
