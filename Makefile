@@ -6,9 +6,9 @@ CELLS := input_match core interstage output_match bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all netlists venv test signoff sim-tt clean
+.PHONY: all netlists venv test signoff sim-tt layout crossings clean
 
-all: netlists venv
+all: netlists layout venv
 
 netlists: $(NETLISTS)
 
@@ -20,6 +20,19 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	  -o build/xschem $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "missing symbol in $@"; rm -f $@; exit 1; }
+
+# drawn core: the kit's npn13G2 PCells, then Magic's script
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/core.gds
+
+# Magic exits 0 after a script error, so a stale GDS is removed first
+build/layout/core.gds: layout/core.tcl layout/pcells.py layout/extblock.py
+	rm -f $@
+	$(KLAYOUT_PYTHON) layout/pcells.py
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl </dev/null
+	$(KLAYOUT_PYTHON) layout/extblock.py $@
 
 venv: $(PYTHON_VENV)/.done
 
@@ -39,5 +52,14 @@ signoff: all
 sim-tt: all
 	signoff sim signoff/thimble.toml large_26g --corner tt
 
+# the crossings of process, passives, supply and temperature, run outside CI
+CROSSINGS := fast_hot_lowv,ss_bcs,ff_wcs
+CROSSING_BENCHES := sp_high sp_low idle kick_high kick_low vcas_loop range_open no_iref \
+  large_22g large_26g large_30g soa_overdrive
+
+crossings: all
+	signoff sim signoff/crossings/thimble_crossings.toml $(CROSSING_BENCHES) \
+	  --corner $(CROSSINGS) --samples 0 --out build/crossings
+
 clean:
-	rm -rf build/xschem build/signoff
+	rm -rf build/xschem build/signoff build/layout build/extracted build/crossings

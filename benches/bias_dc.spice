@@ -92,8 +92,9 @@ let refd_target = 0.99 * refd_hi
 meas tran refd_settle when irefd=refd_target rise=1 from=100n
 let settle_ns = (refd_settle - 100n) * 1e9
 meas tran vcas_peak max v(vcas) from=100n to=200n
-let vcas_target = vcas_hi + 5m
-meas tran vcas_settle when v(vcas)=vcas_target fall=last from=100n
+* take the last entry into a 5 mV band around the final value, from either side
+let vcas_error = abs(v(vcas) - vcas_hi)
+meas tran vcas_settle when vcas_error=5m fall=last from=100n
 let vcas_settle_ns = (vcas_settle - 100n) * 1e9
 
 echo

@@ -10,7 +10,17 @@ rdrive_n drive_n inn 50
 
 .options method=gear reltol=1e-4
 .control
-save v(out) v(out_ret) i(vsense) i(vsupply) v(vdd_bench) v(xdut.cp) v(xdut.cn)
+* save the load, the supply and every HBT's terminals
+save v(out) v(out_ret) i(vsense) i(vsupply) v(vdd_bench)
++ v(xdut.dp) v(xdut.bdp) v(xdut.xcore.edp) v(xdut.dn) v(xdut.bdn) v(xdut.xcore.edn)
++ v(xdut.refd) v(xdut.xcore.erd) v(xdut.xcore.mp) v(xdut.xcore.mp2) v(xdut.bop)
++ v(xdut.xcore.mn) v(xdut.xcore.mn2) v(xdut.bon)
++ v(xdut.cp) v(xdut.cn) v(xdut.vcas) v(xdut.refo) v(xdut.xcore.bro) v(xdut.xbias.vbase)
++ @q.xdut.xcore.xq1.qnpn13g2[ic] @q.xdut.xcore.xq2.qnpn13g2[ic] @q.xdut.xcore.xq3.qnpn13g2[ic]
++ @q.xdut.xcore.xq4.qnpn13g2[ic] @q.xdut.xcore.xq5.qnpn13g2[ic] @q.xdut.xcore.xq6.qnpn13g2[ic]
++ @q.xdut.xcore.xq7.qnpn13g2[ic] @q.xdut.xcore.xq8.qnpn13g2[ic] @q.xdut.xcore.xq9.qnpn13g2[ic]
++ @q.xdut.xcore.xq10.qnpn13g2[ic] @q.xdut.xcore.xq11.qnpn13g2[ic] @q.xdut.xcore.xq12.qnpn13g2[ic]
++ @q.xdut.xbias.xq1.qnpn13g2[ic]
 tran 1p 27n 0 1p
 meas tran supply_a avg i(vsupply) from=0.2n to=1n
 meas tran vcol_p_v avg v(xdut.cp) from=0.2n to=1n
@@ -20,4 +30,13 @@ meas tran vcol_max_v max v(xdut.cp) from=20n to=27n
 let supply_ma = -supply_a*1000
 echo "supply_ma = $&supply_ma"
 write large.raw v(out) v(out_ret) i(vsense) i(vsupply) v(vdd_bench)
++ v(xdut.dp) v(xdut.bdp) v(xdut.xcore.edp) v(xdut.dn) v(xdut.bdn) v(xdut.xcore.edn)
++ v(xdut.refd) v(xdut.xcore.erd) v(xdut.xcore.mp) v(xdut.xcore.mp2) v(xdut.bop)
++ v(xdut.xcore.mn) v(xdut.xcore.mn2) v(xdut.bon)
++ v(xdut.cp) v(xdut.cn) v(xdut.vcas) v(xdut.refo) v(xdut.xcore.bro) v(xdut.xbias.vbase)
++ @q.xdut.xcore.xq1.qnpn13g2[ic] @q.xdut.xcore.xq2.qnpn13g2[ic] @q.xdut.xcore.xq3.qnpn13g2[ic]
++ @q.xdut.xcore.xq4.qnpn13g2[ic] @q.xdut.xcore.xq5.qnpn13g2[ic] @q.xdut.xcore.xq6.qnpn13g2[ic]
++ @q.xdut.xcore.xq7.qnpn13g2[ic] @q.xdut.xcore.xq8.qnpn13g2[ic] @q.xdut.xcore.xq9.qnpn13g2[ic]
++ @q.xdut.xcore.xq10.qnpn13g2[ic] @q.xdut.xcore.xq11.qnpn13g2[ic] @q.xdut.xcore.xq12.qnpn13g2[ic]
++ @q.xdut.xbias.xq1.qnpn13g2[ic]
 .endc

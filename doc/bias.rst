@@ -32,7 +32,8 @@ Port        Function
 Mirrors
 -------
 
-The PMOS mirrors have a ratio of 18 at L = 1 um. The diode currents and hence
+The ``refd`` and ``refo`` mirrors have a ratio of 18 and the ``vcas`` source a
+ratio of 30, all at L = 1 um. The diode currents and hence
 the output currents are set by the number of NMOS units.
 
 ========  ==========  ==============  ===============  ================
@@ -40,6 +41,7 @@ Output    PMOS unit   Low range       High range       Nominal
 ========  ==========  ==============  ===============  ================
 ``refd``  40/1 um     7 units         20 units         0.315 / 0.900 mA
 ``refo``  30/1 um     5 units         14 units         0.225 / 0.630 mA
+``vcas``  40/1 um     6 units         16 units         0.45 / 1.20 mA
 ========  ==========  ==============  ===============  ================
 
 The low to high ratio is 7/20 for ``refd`` and 5/14 for ``refo``, which is
@@ -53,27 +55,30 @@ cascode does not fit into the remaining headroom. All MOS devices use
 Cascode reference
 -----------------
 
-The cascode bases draw about 80 uA in the high range at tt and up to 196 uA
-at slow_hot, which is too much for a diode and resistor fed from a 100 uA
-source. The reference is therefore a shunt regulator. ``MP6`` sources about
-300 uA into ``vcas`` in both ranges. ``R1`` (rppd, 15.6 kohm) connects
+The cascode bases draw about 26 uA at idle in the high range at tt, and up
+to 170 uA at +3 dBm drive at slow_cold, which is too much for a diode and
+resistor fed from a small source. The reference is therefore a shunt
+regulator. ``MP6`` sources about 1.2 mA into ``vcas`` in the high range and
+0.45 mA in the low range, because its diode ``MP5`` is fed by 6 NMOS units
+and ``MS7`` adds 10 more with ``range``. ``R1`` (rppd, 3.4 kohm) connects
 ``vcas`` to the base of ``Q1`` (npn13G2, Nx=1), and ``MN6`` sinks a fixed
-25 uA from that base.
-The collector of ``Q1`` is ``vcas``, so ``Q1`` takes the part of the 300 uA
-that the load and ``R1`` leave. This gives
+100 uA from that base. The collector of ``Q1`` reaches ``vcas`` through
+``Vloop``, a 0 V source where the vcas_loop testbench injects, so ``Q1``
+takes the part of the source current that the load and ``R1`` leave. This
+gives
 
 .. math::
 
-   V_{cas} = V_{BE}(Q_1) + 25\,\mu A \cdot R_1 \approx V_{BE} + 0.39\,V
+   V_{cas} = V_{BE}(Q_1) + 100\,\mu A \cdot R_1 \approx V_{BE} + 0.34\,V
 
-which tracks the temperature of a diode. The drop across ``R1`` is 0.39 V
-rather than 0.35 V because it puts ``vcas`` at 1.20 V at tt and centers the
-corner spread in the 1.05 to 1.35 V window. ``C4`` (0.94 pF) bypasses ``R1``.
-Without it the base resistance makes the regulator inductive, and ``vcas``
-shows an impedance peak of 320 ohm near 140 MHz at fast_hot. ``C1`` holds
-the impedance at RF. ``Q1`` still carries 76 uA at slow_hot in the high
-range, so the regulator keeps working up to about 270 uA of base current at
-that corner.
+which tracks the temperature of a diode. The output resistance is about
+1/gm of ``Q1`` plus ``R1`` over beta. With ``Q1`` near 1 mA it is about
+60 ohm in the whole circuit, so the 170 uA of base current under overdrive
+moves ``vcas`` by less than 20 mV (the vcas_hold row). The earlier
+regulator, with 250 uA in ``Q1`` and 15.6 kohm in ``R1``, moved it by 33 to
+37 mV (see the design failures note). ``C4`` (0.94 pF) bypasses ``R1``.
+Without it the base resistance makes the regulator inductive. ``C1`` holds
+the impedance at RF.
 
 Results
 -------
@@ -90,16 +95,16 @@ taken 5 ns before the end of its phase.
 ===========  ======  ===========  ===========  ========  ===========  ==========
 Corner       Range   refd (mA)    refo (mA)    vcas (V)  Supply (mA)  Overhead
 ===========  ======  ===========  ===========  ========  ===========  ==========
-tt           low     0.316        0.226        1.210     0.890        316 uA
-tt           high    0.895        0.627        1.202     1.925        325 uA
-slow_cold    low     0.313        0.224        1.294     0.880        304 uA
-slow_cold    high    0.884        0.620        1.285     1.902        305 uA
-fast_hot     low     0.321        0.230        1.115     0.906        331 uA
-fast_hot     high    0.911        0.639        1.109     1.960        352 uA
-slow_hot     low     0.315        0.225        1.205     0.886        263 uA
-slow_hot     high    0.891        0.625        1.167     1.917        206 uA
-fast_cold    low     0.315        0.225        1.202     0.888        336 uA
-fast_cold    high    0.891        0.625        1.201     1.918        374 uA
+tt           low     0.316        0.226        1.170     1.036        461 uA
+tt           high    0.895        0.627        1.223     2.831        1230 uA
+slow_cold    low     0.313        0.224        1.248     1.025        449 uA
+slow_cold    high    0.884        0.620        1.301     2.779        1182 uA
+fast_hot     low     0.321        0.230        1.080     1.053        480 uA
+fast_hot     high    0.911        0.639        1.134     2.884        1276 uA
+slow_hot     low     0.315        0.225        1.159     1.031        408 uA
+slow_hot     high    0.891        0.625        1.228     2.804        1094 uA
+fast_cold    low     0.315        0.225        1.168     1.033        481 uA
+fast_cold    high    0.891        0.625        1.208     2.819        1275 uA
 ===========  ======  ===========  ===========  ========  ===========  ==========
 
 The corners are tt (mos_tt, typical, 1.6 V, 27 C), slow_cold (mos_ss, wcs,
@@ -109,38 +114,46 @@ includes ``refd``, ``refo`` and the ``vcas`` load. The overhead is the supply
 current less these three, and it contains the PMOS diodes, the spare current
 of the ``vcas`` source and 10 uA in ``R2``. The 50 uA of ``iref`` comes from
 a separate bench supply and must be added to get the overhead of the block in
-the chip, which is at most 424 uA (fast_cold, high range).
+the chip, which is at most 1.33 mA (fast_hot, high range). Most of it is the
+current of ``Q1``, which holds ``vcas`` under drive.
 
 ===========  ==========  ==========  ============  ============  ================
 Corner       refd ratio  refo ratio  refd settles  vcas settles  ``refd`` node
 ===========  ==========  ==========  ============  ============  ================
-tt           0.353       0.360       36 ns         33 ns         0.906 V
-slow_cold    0.354       0.361       34 ns         33 ns         0.954 V
-fast_hot     0.353       0.359       39 ns         32 ns         0.849 V
-slow_hot     0.353       0.360       41 ns         43 ns         0.887 V
-fast_cold    0.354       0.360       33 ns         27 ns         0.921 V
+tt           0.353       0.360       31 ns         12 ns         0.906 V
+slow_cold    0.354       0.361       30 ns         11 ns         0.954 V
+fast_hot     0.353       0.359       32 ns         13 ns         0.849 V
+slow_hot     0.353       0.360       37 ns         44 ns         0.887 V
+fast_cold    0.354       0.360       28 ns         13 ns         0.921 V
 ===========  ==========  ==========  ============  ============  ================
 
 The ratio is the low range current over the high range current. The settling
 time of ``refd`` runs from the range step to 1% of the final value, and that
-of ``vcas`` to within 5 mV of its final value. The ``refd`` node voltage is
+of ``vcas`` to its last entry into a 5 mV band around its final value. The
+high range raises ``vcas`` by about 50 mV, because ``Q1`` then carries more
+current. At slow_hot ``vcas`` rises to its final value without overshoot and
+takes longer. The ``refd`` node voltage is
 taken in the high range. With the bench diode it stays below 0.96 V, which
 leaves more headroom for ``MP2`` than the 1.0 V it is sized for.
 
 The bench also runs two ac analyses in the high range. The supply ripple
-reaches ``refd`` as a relative current change of 6 to 11% per volt at 1 MHz,
-57 to 77% per volt at 100 MHz and 168 to 190% per volt at 1 GHz. At 1 GHz
+reaches ``refd`` as a relative current change of 7 to 11% per volt at 1 MHz,
+57 to 75% per volt at 100 MHz and 169 to 192% per volt at 1 GHz. At 1 GHz
 this is mostly the drain capacitance of ``MP2`` to its well at ``vdd``. The
-``vcas`` impedance is 140 to 525 ohm up to about 50 MHz (208 ohm at tt), 28
-to 34 ohm at 1 GHz and 1.2 to 1.4 ohm at 25 GHz. Note that the low frequency
-value moves ``vcas`` by about 17 mV when the cascode base current changes by
-80 uA at tt.
+``vcas`` impedance is 64 to 107 ohm at 1 MHz (81 ohm at tt), 25 to 29 ohm at
+1 GHz and 1.2 to 1.4 ohm at 25 GHz.
+
+The tables in this section come from runs of ``benches/bias_dc.spice`` at the
+five corners on 2026-12-21, after the ``vcas`` regulator was strengthened.
 
 Checks outside the bench
 ------------------------
 
 The following figures come from modified copies of the bench and from small
-decks that are not kept in the repository.
+decks that are not kept in the repository. They were run on the first bias
+block, before the ``vcas`` regulator was strengthened. The ``refd`` and
+``refo`` mirrors have not changed since, but the ``vcas`` dip in the first
+item is that of the earlier regulator.
 
 * With the three range pwl sources reversed (high, then low), ``refd``
   settles to 1% in 64 ns at tt and ``vcas`` dips by 21 mV.

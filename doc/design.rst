@@ -12,17 +12,18 @@ Operating point
 ---------------
 
 The table gives the design values at the typical corner (1.6 V, 27 C) in the
-high range. The low range scales both reference currents by about 0.35. In the
-sign-off run of 2026-12-21 the idle bench reads 27.4 mA of supply current in
-the high range and 10.2 mA in the low range at tt.
+high range. The low range scales both reference currents by about 0.35. In
+``signoff sim signoff/thimble.toml sp_high sp_low idle`` of 2026-12-21 on the
+extracted core, the idle bench reads 28.3 mA of supply current in the high
+range and 10.4 mA in the low range at tt.
 
 ============================  ================  ==========================
 Device                        Size              Bias
 ============================  ================  ==========================
-driver, each side             npn13G2 Nx=4      3.5 mA, 39 ohm rsil emitter
+driver, each side             npn13G2 Nx=4      3.5 mA, 37 ohm rsil emitter
 output stage, each side       2 x npn13G2 Nx=8  9 mA
-cascode, each side            2 x npn13G2 Nx=8  base at vcas, about 1.2 V
-driver reference              npn13G2 Nx=1      0.9 mA, 155 ohm emitter
+cascode, each side            2 x npn13G2 Nx=8  base at vcas, about 1.22 V
+driver reference              npn13G2 Nx=1      0.9 mA, 146 ohm emitter
 output reference              npn13G2 Nx=1      0.63 mA, 4.6 kohm base
 ============================  ================  ==========================
 
@@ -31,7 +32,9 @@ at the same current density. The reference's emitter and base resistors are
 scaled by the emitter ratio, so the drops match. The driver bases are fed
 through the 100 ohm rppd input shunts from the decoupled reference node, so no
 DC flows in the shunts. The output bases are fed through 290 ohm rsil
-resistors from their reference node.
+resistors from their reference node. Each common-emitter unit has its own
+cascode, with its own middle node (``mp``, ``mp2``, ``mn`` and ``mn2``), so
+that every device keeps its name in the extracted netlist.
 
 Passive network
 ---------------
@@ -39,21 +42,29 @@ Passive network
 ==================================  ============================================
 Element                             Value and purpose
 ==================================  ============================================
-input coupling (cap_cmim)           340 fF a side
-input series inductor               0.3 nH a side, tunes the base reactance
+input coupling (cap_cmim)           1.3 pF a side
+input series inductor               0.236 nH a side, tunes the base reactance
 input shunt (rppd)                  100 ohm a side, sets the real part
-interstage inductor                 0.6 nH centre-tapped, k = 0.6
-interstage coupling (cap_cmim)      490 fF a side
+interstage inductor                 0.5 nH centre-tapped, k = 0.6
+interstage shunt (rsil)             280 ohm across the tank, flattens the band
+interstage coupling (cap_cmim)      430 fF a side
 driver supply filter                13 ohm rsil and 2.4 pF
-collector choke                     1.0 nH centre-tapped, resonates the
-                                    collector capacitance
+collector choke                     0.70 nH centre-tapped, resonates the
+                                    collector and the trap
+second-harmonic trap                0.4 nH and 24 fF from each collector to
+                                    ground, resonant at 52 GHz
 series inductor                     20 pH a side
 output coupling (cap_cmim)          600 fF a side, blocks the collector DC
 Guanella balun                      two 100 ohm lines, 45 degrees at 27 GHz,
                                     Q 15
 supply decoupling                   1 pF local, 20 pF damped by 3 ohm
-wire load estimate (cap_cpara)      10 fF on every RF node of the core
 ==================================  ============================================
+
+The values were fitted on the extracted core, whose wiring puts about 20 fF
+on each collector (see the layout note). The trap shorts the collectors'
+second harmonic, which is mostly common mode and which the Guanella lines,
+a quarter wave near 54 GHz, do not load. Below its resonance the trap looks
+like 32 fF at 26 GHz, which the choke absorbs.
 
 The driver's collector inductor takes its centre tap through its own supply
 filter. Without it, the output stage's common-mode current modulates the
@@ -63,13 +74,31 @@ failures note gives the run).
 Large-signal stress
 -------------------
 
-At -3 dBm drive the output stage runs deep in compression and its supply
-current rises from about 27 mA to 45 mA (71.6 mW at tt). The collector swings
-from about 0.34 V to 3.96 V at fast_hot, so the cascode's collector-emitter
-voltage exceeds BVceo for part of each cycle. This is safe only while its base
-is held at a low impedance, which the 4.8 pF on ``vcas`` provides, and the
-peak collector-base voltage stays near 2.9 V, below the 4 V that the design
-allows. These figures are the ``vcol_min_v`` and ``vcol_max_v`` lines of the
-large_26g bench in the sign-off run of 2026-12-21.
+At -3 dBm drive the output stage runs into compression and its supply
+current rises from about 28 mA to 37 mA (59.8 mW at tt). The resistor
+across the interstage tank limits the swing at the output bases, which keeps
+that rise smaller than in the first circuit (45 mA). The table gives the
+figures of large_26g and soa_overdrive from ``signoff sim
+signoff/thimble.toml large_22g large_26g large_30g soa_overdrive --corner
+tt,slow_cold,fast_hot`` of 2026-12-21, on the extracted core.
+
+====================================  ==========  ==========  ==========
+Figure at 26 GHz                      tt          slow_cold   fast_hot
+====================================  ==========  ==========  ==========
+output at -3 dBm drive (dBm)          11.80       10.92       12.62
+collector second harmonic, CM (V)     0.10        0.13        0.10
+output second harmonic (dBc)          -36.8       -33.2       -38.7
+peak Vcb, -3 dBm drive (V)            1.58        1.37        1.86
+peak Vce, -3 dBm drive (V)            2.24        2.10        2.45
+peak Vcb, +3 dBm drive (V)            1.65        1.54        1.93
+``vcas`` move, +3 dBm drive (mV)      10.9        16.7        8.2
+====================================  ==========  ==========  ==========
+
+In the first circuit the collectors carried 0.79 V of common-mode second
+harmonic and peaked at 3.9 V, with 2.7 V across the cascode's collector-base
+junction. The peak Vcb now stays under half of the 3.8 V BVCBO minimum of the
+SG13G2 Process Specification, section 3.1. The cascode's Vce still exceeds
+the 1.4 V BVCEO minimum for part of each cycle, which is safe because its
+base is held at a low impedance by ``vcas``.
 
 The spiral and Guanella models are described in the passive models note.

@@ -100,3 +100,112 @@ The review also recomputed, and found sound, the current split and supply
 power, the low-range current ratio, the headroom at slow_cold, the cascode's
 peak collector-base voltage, the electrothermal loop gain, the rsil load across
 corners, the passive losses and the run time of the limits file.
+
+Second cut
+----------
+
+The first circuit was then probed at the corners and at crossings of them,
+and the revised plan was read again by working cases through it. V1 to V6
+come from the probes and V7 to V11 from the reading. V8 and V10 belong to the
+model, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - V1
+     - At -3 dBm drive the collectors carried 0.79 to 0.91 V of second
+       harmonic, mostly common mode, and peaked near 3.9 V, because the
+       Guanella lines and the choke present a high common-mode impedance near
+       52 GHz.
+     - high
+     - A 0.4 nH, 24 fF series trap from each collector to ground, resonant at
+       52 GHz, absorbed into a 0.70 nH choke. The common-mode second harmonic
+       is now 0.10 to 0.13 V and the output's -33 to -39 dBc.
+     - large_26g post step (col_h2_cm_v, out_h2_dbc), soa_vcb
+   * - V2
+     - No row held any junction to the kit's limits, and the first cut's
+       cascode ran at 2.2 times BVCEO.
+     - high
+     - Rows of the project's own at -3 and +3 dBm drive and every corner:
+       peak Vcb at most 3.8 V, reverse Veb at most 1.0 V, cycle-average
+       collector current at most 3.5 mA per emitter unit. The worst peak Vcb
+       is now 1.93 V.
+     - soa_vcb, soa_veb, soa_ic (large_26g); soa_vcb_overdrive,
+       soa_veb_overdrive, soa_ic_overdrive (soa_overdrive)
+   * - V3
+     - The first circuit oscillated at 21.7 GHz in common mode through the
+       supply while K stayed above 6.
+     - high
+     - A kick testbench: a 2 mA, 20 ps current pulse into both collectors and
+       vdd, both ranges, every corner. With the driver's supply filter
+       bypassed in a copy, it reads 0.3 dB, a sustained ring near 23 GHz.
+     - kick_high, kick_low (at least 40 dB)
+   * - V4
+     - The ``vcas`` shunt regulator is a feedback loop whose stability was
+       not shown.
+     - medium
+     - Tian injection at ``Vloop``, a 0 V source in the collector lead of
+       ``Q1``, in the whole circuit, at idle and with the cascodes' base
+       current reversed by 5 uA a unit.
+     - vcas_loop (at least 45 degrees)
+   * - V5
+     - Supply power was 71.6 mW at tt against 75, Psat 12 dBm against 5, and
+       the gain fell 7 dB from its 24 GHz peak to 30 GHz.
+     - medium
+     - Three recorded attempts (design failures note). Supply power is now
+       59.8 mW at tt and the output at -3 dBm drive at least 10.3 dBm from 22
+       to 30 GHz at every corner. The gain ripple at tt is 3.3 dB, above the
+       3 dB target, and stays printed.
+     - supply_power, psat rows; stretch rows gain_ripple, psat_22g_target,
+       psat_30g_target, supply_power_target
+   * - V6
+     - The crossings that the specification's ranges allow had not been run.
+     - medium
+     - The short testbenches and the large-signal testbenches run at fast and
+       hot at 1.52 V, and with slow transistors and fast passives and the
+       reverse (``make crossings``), once, outside CI.
+     - the crossings note
+   * - V7
+     - A row requiring a positive cascode base current fails at fast_hot, so
+       it would be BVCEO in disguise. Under +3 dBm drive the first regulator
+       also let ``vcas`` move 33 to 37 mV as the cascodes' base current rose.
+     - high
+     - Peak Vcb stays the hard limit. The hold of the base network is a row:
+       ``vcas`` moves at most 20 mV at +3 dBm drive. ``Q1`` now runs near
+       1.1 mA, which gives 8 to 17 mV.
+     - vcas_hold, vcas_loop
+   * - V8
+     - A circuit slip that moves the model's fit moves the transistors with
+       it, so the agreement row cannot catch it.
+     - high
+     - Belongs to the model, which is not built yet. The fault will be aimed
+       at a transistor row on a short testbench.
+     - not yet covered (pending fault_model)
+   * - V9
+     - The first planned layout fault coupled about 0.5 fF and moved no row.
+     - medium
+     - The planted slip draws both collector buses on Metal1 beside the
+       substrate-tie strap instead of on TopMetal2. DRC and LVS pass, one
+       extraction shows 37 fF more on each collector, and the detuned output
+       leaves the low range 7.1 dB at slow_cold and 85 C (9.6 dB without it).
+     - the [[fault]] entry on gain_band_low
+   * - V10
+     - Levels 3 to 4 dB apart misplace the transistors' 1 dB point by up to
+       0.7 dB on a Rapp curve.
+     - medium
+     - Belongs to the model, which is not built yet.
+     - not yet covered (pending model)
+   * - V11
+     - The planned runs added up to about 225 CPU-minutes, past the 30-minute
+       aim.
+     - medium
+     - The -3 dBm SOA figures come from large_26g's post step, the kick,
+       loop and pin testbenches run in seconds, and every fault is aimed at a
+       short testbench.
+     - the CI run's time

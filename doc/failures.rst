@@ -43,3 +43,100 @@ failed with "compression never reached". The gain had fallen only 0.45 dB at
 -14 dBm, where the output was already 7.7 dBm, because the output stage moves
 into class AB and its current rises with the drive. The levels now run from
 -30 to -5 dBm, and the same run finds an OP1dB of 8.2 dBm.
+
+Second harmonic at the collectors
+---------------------------------
+
+At -3 dBm drive and 26 GHz the first circuit's collectors carried 0.79 V of
+second harmonic in common mode against 1.37 V of fundamental, and peaked at
+3.9 V (large_26g at tt, 2026-12-21). The common mode of the collectors saw
+the centre-tapped choke's common-mode inductance (about 63 pH) in parallel
+with the collector capacitance, a resonance near 60 GHz, so the second
+harmonic met 40 to 75 ohm from 44 to 60 GHz.
+
+A series capacitor from the choke's centre tap to ground, tuned with that
+inductance to 52 GHz, was tried first in a hand-edited copy of the deck. The
+centre tap needs a DC feed, and the feed sits at the midpoint of the series
+resonance, where it shunts the trap. The common-mode impedance stayed near
+20 ohm and 0.32 V of second harmonic remained.
+
+The fix is a series trap from each collector to ground, 0.4 nH and 24 fF,
+resonant at 52 GHz. Below resonance the trap looks like 32 fF, which the
+smaller choke (0.70 nH) absorbs. The common-mode impedance at 44 to 60 GHz
+falls to 7 to 20 ohm. The small trap capacitance was chosen over a 0.2 nH,
+47 fF trap, which shorted the harmonic better but raised the tank Q so much
+that the load at 22 GHz fell to 18 + 35j ohm a side.
+
+Supply power, ripple and band-edge power
+----------------------------------------
+
+The targets were at most 67.5 mW of supply power at tt, at least 7 dBm at
+-3 dBm drive from 22 to 30 GHz at every corner, and at most 3 dB of gain
+ripple from 22 to 30 GHz at tt. Each attempt was run with hand-edited copies
+of the sp and large decks, with the figures below.
+
+Attempt 1 flattened the gain by a least-squares fit of the choke, interstage
+and input values on the schematic core. The fit reached 1.2 dB of ripple by
+moving the output resonance to 31 GHz and peaking the interstage at the band
+edges. The collectors then saw 18 + 35j ohm at 22 GHz, the output at 22 GHz
+and slow_cold fell to 6.3 dBm, and the supply power stayed at 70.5 mW. The
+output stage's supply current doubles under drive whatever its idle current,
+because its bases are held at a fixed DC voltage and the current is set by
+the swing.
+
+Attempt 2 held the output resonance at 26 GHz and flattened the band with a
+260 ohm resistor across the interstage tank. The lower interstage Q cut the
+drive into the output stage, and with it the current under drive. On the
+schematic core this gave 59 mW, 11.7 dBm and 3.2 dB of ripple at tt.
+
+Attempt 3 repeated the fit on the extracted core, whose collectors carry
+24 fF of wiring instead of the 10 fF estimate. The fit reached 3.3 dB of
+ripple at tt. A fit that reached 2.95 dB left the low range only 8.66 dB at
+slow_cold and 85 C against the 8 dB of gain_band_low, so the values that keep
+1.3 dB there were taken instead. The ripple target stays missed and is
+printed as the stretch row gain_ripple.
+
+vcas moved under overdrive
+--------------------------
+
+The first soa_overdrive runs (+3 dBm drive, 26 GHz) moved ``vcas`` by 36.5,
+33.2 and 35.5 mV at tt, fast_hot and slow_cold against the 20 mV of
+vcas_hold (signoff sim, 2026-12-21). Under drive the four cascodes draw up to
+about 180 uA more base current, which the shunt regulator gives up from its
+own collector current. Its output resistance is about 1/gm plus R1 over beta,
+and at 250 uA in Q1 that is about 100 ohm.
+
+The regulator now runs Q1 at about 1.1 mA in the high range (``MP6`` doubled
+and fed from 16 units) and sets the drop with 100 uA in a 3.4 kohm ``R1``.
+A DC load of 100 uA now moves ``vcas`` by 6 mV at tt. The added units are
+switched by ``range``, so the low range keeps its current share.
+
+Tuning moved on the extracted core
+----------------------------------
+
+With the drawn core in place of the schematic, the output resonance fell
+from 26 to about 24.5 GHz and the gain ripple at tt rose from 3.2 to 5 dB.
+The first layout put 24 fF of wiring on each collector against the 10 fF
+estimate (20 fF in the second layout), because each
+cascode unit's stack up to TopMetal2 adds about 9 fF. The choke, interstage
+and input values were fitted again on the extracted netlist.
+
+Parallel devices lost their names
+---------------------------------
+
+The first extraction merged the two parallel stacks of each side, and the
+devices came out as X10 to X21. The probes of the large-signal benches
+(``@q.xdut.xcore.xq4.qnpn13g2[ic]``) then named no device, and ngspice
+stopped. Each side's two stacks now have their own middle node (``mp`` and
+``mp2``, ``mn`` and ``mn2``), so every device is alone on its nets and keeps
+its name. The two nodes sit at the same voltage, so the circuit is unchanged
+at nominal.
+
+Resistor contacts under the current rule
+----------------------------------------
+
+The first layout drew the driver emitter resistors as rsil 2 by 10 um. Their
+contacts are rated 1.8 mA by the kit's contact current rule, against 3.5 mA
+of average emitter current. The emitter resistors are now 4 by 20 um, with
+the same resistance and twice the contact width, and the reference emitter
+resistor 1 by 20 um.

@@ -127,8 +127,11 @@ def star_figures():
     delta = abs(s11 * s22 - s12 * s21)
     k = (1 - abs(s11) ** 2 - abs(s22) ** 2 + delta ** 2) / (2 * abs(s12 * s21))
     gain = 20 * np.log10(abs(s21))
-    return {"gain_min_db": gain, "gain_26g_db": gain, "s11_max_db": 20 * np.log10(abs(s11)),
-            "k_min": k, "delta_max": delta}
+    ratio = s[2, 0] / s[2, 1]
+    return {"gain_min_db": gain, "gain_ripple_db": 0.0, "gain_26g_db": gain,
+            "s11_max_db": 20 * np.log10(abs(s11)), "k_min": k, "delta_max": delta,
+            "balance_db": abs(20 * np.log10(abs(ratio))),
+            "balance_deg": abs(np.degrees(np.angle(-ratio)))}
 
 
 def sp(folder, floor):
@@ -140,8 +143,9 @@ def sp(folder, floor):
 def test_sp_star_network(deck):
     got = sp(deck("meas_sp"), 5)
     assert got.status == 0, got.err
-    assert list(got.figures) == ["idle_ma", "gain_min_db", "gain_26g_db", "s11_max_db",
-                                 "k_min", "delta_max"]
+    assert list(got.figures) == ["idle_ma", "gain_min_db", "gain_ripple_db", "gain_26g_db",
+                                 "s11_max_db", "k_min", "delta_max", "balance_db",
+                                 "balance_deg"]
     assert got.figures["idle_ma"] == pytest.approx(20.0, rel=1e-6)
     for name, value in star_figures().items():
         assert got.figures[name] == pytest.approx(value, rel=1e-6), name

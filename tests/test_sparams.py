@@ -5,8 +5,8 @@ import pytest
 
 from thimble import MeasurementError
 from thimble.raw import read_raw
-from thimble.sparams import (band_values, differential_two_port, rollett, s_matrix,
-                             small_signal_figures)
+from thimble.sparams import (band_values, differential_two_port, path_balance, rollett,
+                             s_matrix, small_signal_figures)
 
 FREQ = np.linspace(1e9, 60e9, 119)  # 0.5 GHz steps, 22, 26 and 30 GHz on the grid
 GHZ = 1e9
@@ -76,6 +76,19 @@ def dip(f0, depth_db=3.0, width=0.6 * GHZ, base_db=12.0):
 def test_gain_minimum_at_either_band_edge(f0):
     got = small_signal_figures(FREQ, two_port(s21=dip(f0)))
     assert got["gain_min_db"] == pytest.approx(9.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("f0", [22 * GHZ, 26 * GHZ, 30 * GHZ])
+def test_gain_ripple_is_the_band_peak_to_trough(f0):
+    # a 3 dB dip on a 12 dB base anywhere in the band gives 3 dB of ripple
+    got = small_signal_figures(FREQ, two_port(s21=dip(f0)))
+    assert got["gain_ripple_db"] == pytest.approx(3.0, abs=1e-9)
+
+
+def test_gain_ripple_ignores_a_peak_outside_the_band():
+    bump = 10 ** ((12.0 + 6.0 * np.exp(-((FREQ - 40 * GHZ) / GHZ) ** 2)) / 20)
+    got = small_signal_figures(FREQ, two_port(s21=bump))
+    assert got["gain_ripple_db"] == pytest.approx(0.0, abs=1e-6)
 
 
 @pytest.mark.parametrize("f0", [20 * GHZ, 32 * GHZ])
@@ -158,3 +171,45 @@ def test_missing_s_vector_fails(deck):
     del data["s_2_3"]
     with pytest.raises(MeasurementError, match="s_2_3"):
         s_matrix(data)
+
+
+def three_port(s31, s32, freq=FREQ):
+    """A 3-port S array with only the two input-to-output paths set."""
+    s = np.zeros((freq.size, 3, 3), dtype=complex)
+    s[:, 2, 0], s[:, 2, 1] = s31, s32
+    return s
+
+
+def test_balanced_paths_have_no_imbalance():
+    assert path_balance(FREQ, three_port(2.0, -2.0)) == pytest.approx((0.0, 0.0), abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_amplitude_imbalance_in_either_order(order):
+    # S31 is 1 dB above S32, or 1 dB below it
+    s31, s32 = 2.0 * 10 ** (order * 0.5 / 20), -2.0 * 10 ** (-order * 0.5 / 20)
+    amplitude, phase = path_balance(FREQ, three_port(s31, s32))
+    assert amplitude == pytest.approx(1.0, abs=1e-9)
+    assert phase == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_phase_error_from_180_degrees_in_either_direction(sign):
+    s31 = 2.0 * np.exp(1j * np.radians(180 + sign * 10))
+    amplitude, phase = path_balance(FREQ, three_port(s31, 2.0))
+    assert amplitude == pytest.approx(0.0, abs=1e-9)
+    assert phase == pytest.approx(10.0, abs=1e-9)
+
+
+def test_imbalance_outside_the_band_is_not_counted():
+    s31 = np.where((FREQ < 21 * GHZ) | (FREQ > 31 * GHZ), 4.0, 2.0)
+    assert path_balance(FREQ, three_port(s31, -2.0)) == pytest.approx((0.0, 0.0), abs=1e-9)
+
+
+def test_in_phase_paths_are_180_degrees_off():
+    assert path_balance(FREQ, three_port(1.0, 1.0))[1] == pytest.approx(180.0)
+
+
+def test_dead_path_fails():
+    with pytest.raises(MeasurementError):
+        path_balance(FREQ, three_port(1.0, 0.0))

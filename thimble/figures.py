@@ -9,7 +9,8 @@ from thimble.compression import compression
 from thimble.power import (SENSE_INTO_LOAD, dbm, load_current, load_power,
                            pae_pct, supply_power, supply_power_cycles, watts)
 from thimble.raw import read_raw
-from thimble.sparams import differential_two_port, s_matrix, small_signal_figures
+from thimble.sparams import (differential_two_port, path_balance, s_matrix,
+                             small_signal_figures)
 from thimble.tone import (CYCLES, SETTLE_GAP, require_settled, window_mean,
                           window_peak)
 
@@ -109,7 +110,9 @@ def sp_figures(sp_path, idle_path, supply_source, min_current_ma):
             f"{min_current_ma:g} mA floor: the circuit is not powered")
 
     freq, s3 = s_matrix(read_raw(sp_path), path=sp_path)
-    return {"idle_ma": idle_ma, **small_signal_figures(freq, differential_two_port(freq, s3))}
+    balance_db, balance_deg = path_balance(freq, s3)
+    return {"idle_ma": idle_ma, **small_signal_figures(freq, differential_two_port(freq, s3)),
+            "balance_db": balance_db, "balance_deg": balance_deg}
 
 
 def _settled_pout(t, v, i, freq, end, earliest, what):

@@ -9,6 +9,9 @@ from thimble import MeasurementError
 from thimble.figures import (Load, Supply, compress_figures, idle_figures,
                              large_figures, sp_figures)
 from thimble.power import SENSE_FLOWS, SENSE_INTO_LOAD
+from thimble.stability import (kick_figures, loop_figures, no_iref_figures,
+                               range_open_figures)
+from thimble.soa import HBT_TABLES, parse_hbt, soa_bench_figures
 
 PROG = "thimble.post"
 DESCRIPTION = "Command line: python -m thimble.post KIND --raw PATH [options]."
@@ -36,6 +39,13 @@ def floats(text):
 
 def words(text):
     return [x.strip() for x in text.split(",") if x.strip()]
+
+
+def node_pair(text):
+    pair = words(text)
+    if len(pair) != 2:
+        raise argparse.ArgumentTypeError(f"not two comma-separated nodes: {text!r}")
+    return pair
 
 
 def add_load(sub, sense=True):
@@ -88,6 +98,63 @@ def parser():
     idle.add_argument("--ranges", type=words, required=True)
     idle.add_argument("--window", type=float, required=True)
     add_load(idle, sense=False)
+
+    # add the soa kind
+    soa = kinds.add_parser("soa", help="HBT peak voltages and currents, collector harmonics")
+    soa.add_argument("--raw", required=True)
+    soa.add_argument("--freq", type=float, required=True)
+    soa.add_argument("--end", type=float, required=True)
+    devices = soa.add_mutually_exclusive_group(required=True)
+    devices.add_argument("--hbts", choices=sorted(HBT_TABLES), help="a built-in HBT table")
+    devices.add_argument("--hbt", action="append", metavar="INSTANCE=C,B,E,NX",
+                         help="one npn13G2 instance; repeat for each")
+    soa.add_argument("--each", action="store_true", help="also print each device's figures")
+    soa.add_argument("--collectors", type=node_pair, metavar="PLUS,MINUS",
+                     help="collector nodes for the second harmonic")
+    soa.add_argument("--output", type=node_pair, metavar="PLUS,MINUS",
+                     help="output nodes for the second harmonic in dBc")
+    soa.add_argument("--hold-node", help="node whose average the drive must not move")
+    soa.add_argument("--drive-start", type=float, help="with --hold-node: end of the idle")
+    soa.add_argument("--cascodes", type=words, default=[], metavar="INSTANCE,...",
+                     help="npn13G2 instances whose base currents the hold node feeds")
+
+    # add the kick kind
+    kick = kinds.add_parser("kick", help="ring-down after a common-mode current kick")
+    kick.add_argument("--raw", required=True)
+    kick.add_argument("--kick", type=float, required=True, help="start of the kick, in s")
+    kick.add_argument("--collectors", type=words, required=True, metavar="PLUS,MINUS")
+    kick.add_argument("--supply-source", required=True)
+    kick.add_argument("--min-current-ma", type=float, required=True)
+    kick.add_argument("--min-peak-mv", type=float, required=True,
+                      help="smallest peak of each response that is measured")
+    add_load(kick, sense=False)
+
+    # add the loop kind
+    loop = kinds.add_parser("loop", help="phase margin from a Tian loop-break injection")
+    loop.add_argument("--raw-dir", required=True,
+                      help="folder of loop_CASE_voltage.raw and loop_CASE_current.raw")
+    loop.add_argument("--cases", type=words, required=True)
+    loop.add_argument("--forward", required=True, help="node on the forward side of the break")
+    loop.add_argument("--return-side", required=True, help="node on the return side")
+    loop.add_argument("--break-source", required=True,
+                      help="0 V source at the break, + on the return side")
+    loop.add_argument("--idle", required=True, help="transient that holds the supply current")
+    loop.add_argument("--supply-source", required=True)
+    loop.add_argument("--min-current-ma", type=float, required=True)
+
+    # add the open-pin kinds
+    range_open = kinds.add_parser("range-open", help="supply current, range open against low")
+    range_open.add_argument("--raw", required=True)
+    range_open.add_argument("--driven", required=True, help="supply of the instance driven low")
+    range_open.add_argument("--open", required=True, help="supply of the instance left open")
+    range_open.add_argument("--end", type=float, required=True)
+    range_open.add_argument("--window", type=float, required=True)
+    range_open.add_argument("--min-current-ma", type=float, required=True)
+    no_iref = kinds.add_parser("no-iref", help="supply current with iref open")
+    no_iref.add_argument("--raw", required=True)
+    no_iref.add_argument("--supply-sources", type=words, required=True)
+    no_iref.add_argument("--end", type=float, required=True)
+    no_iref.add_argument("--window", type=float, required=True)
     return top
 
 
@@ -114,6 +181,25 @@ def measure(args):
     if args.kind == "idle":
         return idle_figures(args.raw, args.supply_source, args.phase_ends, args.ranges,
                             args.window, Load(args.load_plus, args.load_minus))
+    if args.kind == "soa":
+        hbts = HBT_TABLES[args.hbts] if args.hbts else [parse_hbt(h) for h in args.hbt]
+        return soa_bench_figures(args.raw, args.freq, args.end, hbts, args.each,
+                                 args.collectors, args.output, args.hold_node,
+                                 args.drive_start, args.cascodes)
+
+    if args.kind == "kick":
+        return kick_figures(args.raw, args.kick, args.collectors,
+                            Load(args.load_plus, args.load_minus), Supply(args.supply_source),
+                            args.min_current_ma, args.min_peak_mv)
+    if args.kind == "loop":
+        return loop_figures(args.raw_dir, args.cases, args.forward, args.return_side,
+                            args.break_source, args.idle, Supply(args.supply_source),
+                            args.min_current_ma)
+    if args.kind == "range-open":
+        return range_open_figures(args.raw, args.driven, args.open, args.end, args.window,
+                                  args.min_current_ma)
+    if args.kind == "no-iref":
+        return no_iref_figures(args.raw, args.supply_sources, args.end, args.window)
 
     load = Load(args.load_plus, args.load_minus, args.load_sense, args.sense_flow)
     if args.kind == "large":
@@ -129,6 +215,9 @@ def measure(args):
 
 def main(argv=None):
     """Print one `name = number` line for each figure on stdout.
+
+    A figure that is the worst over several devices is followed by
+    ` at INSTANCE`, the device where it was found.
 
     A failed measurement prints one `thimble.post: reason` line on stderr and
     no figure, and exits with status 1 (2 for a usage error, 3 for an
@@ -150,8 +239,10 @@ def main(argv=None):
         fail(f"{', '.join(bad)} came out NaN")
 
     # print the figures
+    where = getattr(result, "where", {})
     for name, value in result.items():
-        print(f"{name} = {float(value):.10g}")
+        device = f" at {where[name]}" if name in where else ""
+        print(f"{name} = {float(value):.10g}{device}")
     return 0
 
 

@@ -105,12 +105,32 @@ def value_at(freq, y, f):
     return float(band_values(freq, y, f, f)[0])
 
 
+def path_balance(freq, s3):
+    """Return (amplitude dB, phase degrees) of the worst imbalance of the two input paths, 22 to 30 GHz.
+
+    The driver is a pair without a common tail, so S31 (inp to out) and S32
+    (inn to out) each follow one side of the amplifier. Balanced sides give
+    |S31| = |S32| and a phase difference of exactly 180 degrees. The figures
+    are the largest |20 log |S31/S32|| and the largest deviation from 180
+    degrees in the band.
+    """
+    if np.any(s3[:, 2, 1] == 0):
+        raise MeasurementError("S32 is zero, so the path balance is undefined")
+    ratio = s3[:, 2, 0] / s3[:, 2, 1]
+    amplitude = np.abs(db(ratio))
+    phase = np.abs(np.degrees(np.angle(-ratio)))
+    return (float(np.max(band_values(freq, amplitude, *BAND))),
+            float(np.max(band_values(freq, phase, *BAND))))
+
+
 def small_signal_figures(freq, s2):
     """Return the small-signal figures of a 2-port S (points, 2, 2) as a dict."""
     gain = db(s2[:, 1, 0])
+    band_gain = band_values(freq, gain, *BAND)
     k, delta = rollett(s2)
     return {
-        "gain_min_db": float(np.min(band_values(freq, gain, *BAND))),
+        "gain_min_db": float(np.min(band_gain)),
+        "gain_ripple_db": float(np.max(band_gain) - np.min(band_gain)),
         "gain_26g_db": value_at(freq, gain, GAIN_AT),
         "s11_max_db": float(np.max(band_values(freq, db(s2[:, 0, 0]), *BAND))),
         "k_min": float(np.min(band_values(freq, k, *STABILITY_BAND))),

@@ -110,20 +110,34 @@ C {lab_pin.sym} 1180 -150 0 0 {name=l54 sig_type=std_logic lab=gateo}
 C {lab_pin.sym} 1220 -180 0 1 {name=l55 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 -150 0 1 {name=l56 sig_type=std_logic lab=vdd}
 T {x18 of MP3} 1180 -108 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 50 0 0 {name=MS5 w=2u l=0.45u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 50 0 0 {name=MS5 w=2u l=0.45u ng=1 m=6 model=sg13_hv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1520 20 0 1 {name=l57 sig_type=std_logic lab=gatev}
 C {lab_pin.sym} 1480 50 0 0 {name=l58 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 80 0 1 {name=l59 sig_type=std_logic lab=nd5}
 C {lab_pin.sym} 1520 50 0 1 {name=l60 sig_type=std_logic lab=gnd}
 T {always on} 1480 92 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 210 0 0 {name=MN5 w=5u l=2u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X as=1.7p ad=1.7p ps=10.68u pd=10.68u
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 210 0 0 {name=MN5 w=5u l=2u ng=1 m=6 model=sg13_hv_nmos spiceprefix=X as=1.7p ad=1.7p ps=10.68u pd=10.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1520 180 0 1 {name=l61 sig_type=std_logic lab=nd5}
 C {lab_pin.sym} 1480 210 0 0 {name=l62 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 1520 240 0 1 {name=l63 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1520 210 0 1 {name=l64 sig_type=std_logic lab=gnd}
-T {8 units, fixed in both ranges} 1480 252 0 0 0.2 0.2 {}
+T {low range 6 units} 1480 252 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1650 50 0 0 {name=MS7 w=2u l=0.45u ng=1 m=10 model=sg13_hv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1670 20 0 1 {name=l95 sig_type=std_logic lab=gatev}
+C {lab_pin.sym} 1630 50 0 0 {name=l96 sig_type=std_logic lab=range}
+C {lab_pin.sym} 1670 80 0 1 {name=l97 sig_type=std_logic lab=nd7}
+C {lab_pin.sym} 1670 50 0 1 {name=l98 sig_type=std_logic lab=gnd}
+T {range switch} 1630 92 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1650 210 0 0 {name=MN7 w=5u l=2u ng=1 m=10 model=sg13_hv_nmos spiceprefix=X as=1.7p ad=1.7p ps=10.68u pd=10.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1670 180 0 1 {name=l99 sig_type=std_logic lab=nd7}
+C {lab_pin.sym} 1630 210 0 0 {name=l100 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1670 240 0 1 {name=l101 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1670 210 0 1 {name=l102 sig_type=std_logic lab=gnd}
+T {high range adds 10 units for the cascode base load} 1630 252 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -150 0 0 {name=MP5 w=40u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1520 -120 0 1 {name=l65 sig_type=std_logic lab=gatev}
@@ -131,37 +145,41 @@ C {lab_pin.sym} 1480 -150 0 0 {name=l66 sig_type=std_logic lab=gatev}
 C {lab_pin.sym} 1520 -180 0 1 {name=l67 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 -150 0 1 {name=l68 sig_type=std_logic lab=vdd}
 T {diode, low Vov} 1480 -108 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -150 0 0 {name=MP6 w=40u l=1u ng=1 m=15 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -150 0 0 {name=MP6 w=40u l=1u ng=1 m=30 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1820 -120 0 1 {name=l69 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 1780 -150 0 0 {name=l70 sig_type=std_logic lab=gatev}
 C {lab_pin.sym} 1820 -180 0 1 {name=l71 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1820 -150 0 1 {name=l72 sig_type=std_logic lab=vdd}
-T {x15, covers the worst base load} 1780 -108 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 50 0 0 {name=MS6 w=2u l=0.45u ng=1 m=10 model=sg13_hv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+T {x30, 1.2 mA high, 0.45 mA low} 1780 -108 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 50 0 0 {name=MS6 w=2u l=0.45u ng=1 m=40 model=sg13_hv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2120 20 0 1 {name=l73 sig_type=std_logic lab=vbase}
 C {lab_pin.sym} 2080 50 0 0 {name=l74 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 80 0 1 {name=l75 sig_type=std_logic lab=nd6}
 C {lab_pin.sym} 2120 50 0 1 {name=l76 sig_type=std_logic lab=gnd}
 T {always on} 2080 92 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 210 0 0 {name=MN6 w=5u l=2u ng=1 m=10 model=sg13_hv_nmos spiceprefix=X as=1.7p ad=1.7p ps=10.68u pd=10.68u
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 210 0 0 {name=MN6 w=5u l=2u ng=1 m=40 model=sg13_hv_nmos spiceprefix=X as=1.7p ad=1.7p ps=10.68u pd=10.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2120 180 0 1 {name=l77 sig_type=std_logic lab=nd6}
 C {lab_pin.sym} 2080 210 0 0 {name=l78 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 2120 240 0 1 {name=l79 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 2120 210 0 1 {name=l80 sig_type=std_logic lab=gnd}
-T {10 units set the drop across R1} 2080 252 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 -150 0 0 {name=R1 w=1u l=60u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {40 units set the drop across R1} 2080 252 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 -150 0 0 {name=R1 w=1u l=13u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 -180 0 0 {name=l81 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 2100 -120 0 0 {name=l82 sig_type=std_logic lab=vbase}
-T {15.6 k, 0.39 V at 25 uA} 2080 -108 0 0 0.2 0.2 {}
+T {3.4 k, 0.34 V at 100 uA} 2080 -108 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2400 50 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2420 20 0 1 {name=l83 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 2420 20 0 1 {name=l83 sig_type=std_logic lab=q1c}
 C {lab_pin.sym} 2380 50 0 0 {name=l84 sig_type=std_logic lab=vbase}
 C {lab_pin.sym} 2420 80 0 1 {name=l85 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 2420 50 0 1 {name=l86 sig_type=std_logic lab=gnd}
 T {shunt, takes the spare current} 2380 92 0 0 0.2 0.2 {}
+C {devices/vsource.sym} 2560 -50 0 0 {name=Vloop value=0}
+C {lab_pin.sym} 2560 -80 0 1 {name=l93 sig_type=std_logic lab=q1c}
+C {lab_pin.sym} 2560 -20 0 1 {name=l94 sig_type=std_logic lab=vcas}
+T {0 V loop break, where vcas_loop injects} 2540 -8 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2700 50 0 0 {name=C1 model=cap_cmim w=40u l=40u m=2 spiceprefix=X}
 C {lab_pin.sym} 2700 20 0 0 {name=l87 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 2700 80 0 0 {name=l88 sig_type=std_logic lab=gnd}

@@ -27,11 +27,11 @@ C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=dn}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=bdn}
 C {lab_pin.sym} 320 30 0 0 {name=l7 lab=edn}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=gnd}
-C {sg13g2_pr/rsil.sym} 20 120 0 0 {name=R1 w=2e-6 l=10e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 20 120 0 0 {name=R1 w=4e-6 l=20e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 90 0 0 {name=l9 lab=edp}
 C {lab_pin.sym} 20 150 0 0 {name=l10 lab=gnd}
-T {39 ohm degeneration} 50 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 320 120 0 0 {name=R2 w=2e-6 l=10e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+T {37 ohm degeneration} 50 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 320 120 0 0 {name=R2 w=4e-6 l=20e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 90 0 0 {name=l11 lab=edn}
 C {lab_pin.sym} 320 150 0 0 {name=l12 lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
@@ -40,16 +40,16 @@ C {lab_pin.sym} 580 0 0 0 {name=l14 lab=refd}
 C {lab_pin.sym} 620 30 0 0 {name=l15 lab=erd}
 C {lab_pin.sym} 620 0 0 0 {name=l16 lab=gnd}
 T {driver reference, 1:4} 630 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 620 120 0 0 {name=R3 w=0.5e-6 l=10e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 620 120 0 0 {name=R3 w=1e-6 l=20e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 620 90 0 0 {name=l17 lab=erd}
 C {lab_pin.sym} 620 150 0 0 {name=l18 lab=gnd}
-T {155 ohm, four times R1} 650 100 0 0 0.2 0.2 {}
+T {146 ohm, four times R1} 650 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 400 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 20 370 0 0 {name=l19 lab=mp}
 C {lab_pin.sym} -20 400 0 0 {name=l20 lab=bop}
 C {lab_pin.sym} 20 430 0 0 {name=l21 lab=gnd}
 C {lab_pin.sym} 20 400 0 0 {name=l22 lab=gnd}
-T {two Nx=8 a side for the ohmic floor} 30 380 0 0 0.2 0.2 {}
+T {two Nx=8 a side for the ohmic floor, each with its own cascode} 30 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 250 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 20 220 0 0 {name=l23 lab=cp}
 C {lab_pin.sym} -20 250 0 0 {name=l24 lab=vcas}
@@ -57,14 +57,14 @@ C {lab_pin.sym} 20 280 0 0 {name=l25 lab=mp}
 C {lab_pin.sym} 20 250 0 0 {name=l26 lab=gnd}
 T {cascode above its unit} 30 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 150 400 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=8}
-C {lab_pin.sym} 170 370 0 0 {name=l27 lab=mp}
+C {lab_pin.sym} 170 370 0 0 {name=l27 lab=mp2}
 C {lab_pin.sym} 130 400 0 0 {name=l28 lab=bop}
 C {lab_pin.sym} 170 430 0 0 {name=l29 lab=gnd}
 C {lab_pin.sym} 170 400 0 0 {name=l30 lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 150 250 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 170 220 0 0 {name=l31 lab=cp}
 C {lab_pin.sym} 130 250 0 0 {name=l32 lab=vcas}
-C {lab_pin.sym} 170 280 0 0 {name=l33 lab=mp}
+C {lab_pin.sym} 170 280 0 0 {name=l33 lab=mp2}
 C {lab_pin.sym} 170 250 0 0 {name=l34 lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 300 400 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 320 370 0 0 {name=l35 lab=mn}
@@ -77,14 +77,14 @@ C {lab_pin.sym} 280 250 0 0 {name=l40 lab=vcas}
 C {lab_pin.sym} 320 280 0 0 {name=l41 lab=mn}
 C {lab_pin.sym} 320 250 0 0 {name=l42 lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 450 400 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=8}
-C {lab_pin.sym} 470 370 0 0 {name=l43 lab=mn}
+C {lab_pin.sym} 470 370 0 0 {name=l43 lab=mn2}
 C {lab_pin.sym} 430 400 0 0 {name=l44 lab=bon}
 C {lab_pin.sym} 470 430 0 0 {name=l45 lab=gnd}
 C {lab_pin.sym} 470 400 0 0 {name=l46 lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 450 250 0 0 {name=Q11 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 470 220 0 0 {name=l47 lab=cn}
 C {lab_pin.sym} 430 250 0 0 {name=l48 lab=vcas}
-C {lab_pin.sym} 470 280 0 0 {name=l49 lab=mn}
+C {lab_pin.sym} 470 280 0 0 {name=l49 lab=mn2}
 C {lab_pin.sym} 470 250 0 0 {name=l50 lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 800 400 0 0 {name=Q12 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 820 370 0 0 {name=l51 lab=refo}
@@ -96,34 +96,3 @@ C {sg13g2_pr/rppd.sym} 720 300 0 0 {name=R4 w=0.5e-6 l=8.7e-6 model=rppd body=gn
 C {lab_pin.sym} 720 270 0 0 {name=l55 lab=refo}
 C {lab_pin.sym} 720 330 0 0 {name=l56 lab=bro}
 T {4.6 kohm, sixteen base feeds} 750 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 570 0 0 {name=l57 lab=bdp}
-C {lab_pin.sym} 0 630 0 0 {name=l58 lab=gnd}
-T {estimated wire load} 30 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 100 600 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 100 570 0 0 {name=l59 lab=bdn}
-C {lab_pin.sym} 100 630 0 0 {name=l60 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 200 600 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 200 570 0 0 {name=l61 lab=dp}
-C {lab_pin.sym} 200 630 0 0 {name=l62 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 300 600 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 300 570 0 0 {name=l63 lab=dn}
-C {lab_pin.sym} 300 630 0 0 {name=l64 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 400 600 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 400 570 0 0 {name=l65 lab=bop}
-C {lab_pin.sym} 400 630 0 0 {name=l66 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 500 600 0 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 500 570 0 0 {name=l67 lab=bon}
-C {lab_pin.sym} 500 630 0 0 {name=l68 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 600 600 0 0 {name=C7 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 600 570 0 0 {name=l69 lab=mp}
-C {lab_pin.sym} 600 630 0 0 {name=l70 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 700 600 0 0 {name=C8 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 700 570 0 0 {name=l71 lab=mn}
-C {lab_pin.sym} 700 630 0 0 {name=l72 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 800 600 0 0 {name=C9 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 800 570 0 0 {name=l73 lab=cp}
-C {lab_pin.sym} 800 630 0 0 {name=l74 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 900 600 0 0 {name=C10 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 900 570 0 0 {name=l75 lab=cn}
-C {lab_pin.sym} 900 630 0 0 {name=l76 lab=gnd}

@@ -10,19 +10,19 @@ C {iopin.sym} -400 -560 0 0 {name=p3 lab=bdp}
 C {iopin.sym} -400 -540 0 0 {name=p4 lab=bdn}
 C {iopin.sym} -400 -520 0 0 {name=p5 lab=refd}
 C {iopin.sym} -400 -500 0 0 {name=p6 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=29.7e-6 l=29.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=inp}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=ap}
-T {340 fF AC coupling} 30 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C2 model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
+T {1.3 pF AC coupling} 30 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C2 model=cap_cmim w=29.7e-6 l=29.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 0 {name=l3 lab=inn}
 C {lab_pin.sym} 300 30 0 0 {name=l4 lab=an}
-C {spiral.sym} 0 150 0 0 {name=L1 spiceprefix=X l=0.3n}
+C {spiral.sym} 0 150 0 0 {name=L1 spiceprefix=X l=0.236n}
 C {lab_pin.sym} 0 120 0 0 {name=l5 lab=ap}
 C {lab_pin.sym} 0 180 0 0 {name=l6 lab=bdp}
 C {lab_pin.sym} 20 150 0 0 {name=l7 lab=gnd}
 T {tunes the base reactance} 30 130 0 0 0.2 0.2 {}
-C {spiral.sym} 300 150 0 0 {name=L2 spiceprefix=X l=0.3n}
+C {spiral.sym} 300 150 0 0 {name=L2 spiceprefix=X l=0.236n}
 C {lab_pin.sym} 300 120 0 0 {name=l8 lab=an}
 C {lab_pin.sym} 300 180 0 0 {name=l9 lab=bdn}
 C {lab_pin.sym} 320 150 0 0 {name=l10 lab=gnd}

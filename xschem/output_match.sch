@@ -11,12 +11,12 @@ C {iopin.sym} -400 -540 0 0 {name=p4 lab=out_ret}
 C {iopin.sym} -400 -520 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 -500 0 0 {name=p6 lab=ring}
 C {iopin.sym} -400 -480 0 0 {name=p7 lab=gnd}
-C {spiral_ct.sym} 150 0 0 0 {name=L1 spiceprefix=X l=1.0n k=0.6}
+C {spiral_ct.sym} 150 0 0 0 {name=L1 spiceprefix=X l=0.70n k=0.6}
 C {lab_pin.sym} 120 0 0 0 {name=l1 lab=cp}
 C {lab_pin.sym} 180 0 0 0 {name=l2 lab=cn}
 C {lab_pin.sym} 150 -30 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 150 30 0 0 {name=l4 lab=gnd}
-T {collector choke, resonates 46 fF a side} 180 -20 0 0 0.2 0.2 {}
+T {collector choke, resonates the collector and trap} 180 -20 0 0 0.2 0.2 {}
 C {spiral.sym} 0 150 0 0 {name=L2 spiceprefix=X l=20p}
 C {lab_pin.sym} 0 120 0 0 {name=l5 lab=cp}
 C {lab_pin.sym} 0 180 0 0 {name=l6 lab=sp}
@@ -66,3 +66,19 @@ C {sg13g2_pr/rsil.sym} 700 300 0 0 {name=R2 w=10e-6 l=3e-6 model=rsil body=gnd s
 C {lab_pin.sym} 700 270 0 0 {name=l33 lab=dec}
 C {lab_pin.sym} 700 330 0 0 {name=l34 lab=gnd}
 T {3 ohm damps the bond wire to Q 1.7} 730 280 0 0 0.2 0.2 {}
+C {spiral.sym} 0 750 0 0 {name=L4 spiceprefix=X l=0.4n}
+C {lab_pin.sym} 0 720 0 0 {name=l35 lab=cp}
+C {lab_pin.sym} 0 780 0 0 {name=l36 lab=trp}
+C {lab_pin.sym} 20 750 0 0 {name=l37 lab=gnd}
+T {second-harmonic trap, 52 GHz} 30 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=C8 model=cap_cmim w=3.95e-6 l=3.95e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 870 0 0 {name=l38 lab=trp}
+C {lab_pin.sym} 0 930 0 0 {name=l39 lab=gnd}
+T {24 fF, looks like 32 fF at 26 GHz} 30 880 0 0 0.2 0.2 {}
+C {spiral.sym} 300 750 0 0 {name=L5 spiceprefix=X l=0.4n}
+C {lab_pin.sym} 300 720 0 0 {name=l40 lab=cn}
+C {lab_pin.sym} 300 780 0 0 {name=l41 lab=trn}
+C {lab_pin.sym} 320 750 0 0 {name=l42 lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 300 900 0 0 {name=C9 model=cap_cmim w=3.95e-6 l=3.95e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 870 0 0 {name=l43 lab=trn}
+C {lab_pin.sym} 300 930 0 0 {name=l44 lab=gnd}

@@ -1,0 +1,415 @@
+# thimble core layout
+
+# Coordinates are in um. Each npn13G2 is placed by the centre of its first
+# emitter finger, so the pin geometry below is the PCell's own.
+
+set build build/layout
+
+# read the kit's npn13G2 PCells as they are
+gds readonly true
+gds rescale false
+foreach nx {1 4 8} {
+    gds read $build/npn13G2_nx$nx.gds
+}
+cellname create core
+load core
+box values 0 0 0 0
+
+# paint helpers
+proc rect {layer x0 y0 x1 y1} {
+    box values [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]
+    paint $layer
+}
+
+set vias {}
+set enclosure {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4} via4 {m4 m5} via5 {m5 m6} via6 {m6 m7}}
+
+# Cuts are painted last, so that no later metal breaks them. Magic draws each
+# cut array 5 nm inside the area, so both metals get 60 nm more for the
+# endcap rules, and TopMetal1 gets 0.35 um more for TV1.d.
+proc via {type x0 y0 x1 y1} {
+    lassign [dict get $::enclosure $type] lower upper
+    set grow 0.06
+    rect $lower [expr {min($x0, $x1) - $grow}] [expr {min($y0, $y1) - $grow}] [expr {max($x0, $x1) + $grow}] [expr {max($y0, $y1) + $grow}]
+    if {$type eq "via5"} { set grow 0.35 }
+    rect $upper [expr {min($x0, $x1) - $grow}] [expr {min($y0, $y1) - $grow}] [expr {max($x0, $x1) + $grow}] [expr {max($y0, $y1) + $grow}]
+    lappend ::vias [list $type $x0 $y0 $x1 $y1]
+}
+
+proc stack {from to x0 y0 x1 y1} {
+    for {set level $from} {$level < $to} {incr level} {
+        via via$level $x0 $y0 $x1 $y1
+    }
+}
+
+proc pin {name layer x0 y0 x1 y1} {
+    box values [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]
+    label $name c $layer
+}
+
+# device placement, with a left-right flip for the right half
+proc npn {name nx x y flip} {
+    box values 0 0 0 0
+    if {$flip} {
+        getcell npn13G2_nx$nx h child 0 0 parent $x $y
+    } else {
+        getcell npn13G2_nx$nx child 0 0 parent $x $y
+    }
+    identify $name
+    select clear
+    set ::device($name) [list $nx $x $y $flip]
+}
+
+# device-local rectangles and vias
+proc local {name lx0 ly0 lx1 ly1} {
+    lassign $::device($name) nx x y flip
+    if {$flip} {
+        return [list [expr {$x - $lx1}] [expr {$y + $ly0}] [expr {$x - $lx0}] [expr {$y + $ly1}]]
+    }
+    return [list [expr {$x + $lx0}] [expr {$y + $ly0}] [expr {$x + $lx1}] [expr {$y + $ly1}]]
+}
+proc drect {name layer lx0 ly0 lx1 ly1} {
+    rect $layer {*}[local $name $lx0 $ly0 $lx1 $ly1]
+}
+proc dvia {name type lx0 ly0 lx1 ly1} {
+    via $type {*}[local $name $lx0 $ly0 $lx1 $ly1]
+}
+proc dstack {name from to lx0 ly0 lx1 ly1} {
+    stack $from $to {*}[local $name $lx0 $ly0 $lx1 $ly1]
+}
+
+# PCell pin geometry: emitter Metal2 and both bars span the fingers
+proc span {name} {
+    set nx [lindex $::device($name) 0]
+    return [list -0.925 [expr {($nx - 1) * 1.85 + 0.925}]]
+}
+
+# emitter to a plate on Metal3 or Metal4, in the lower part of the emitter so
+# that a collector strap above keeps the 0.6 um wide-metal space
+proc emitter_plate {name bottom {layer m3}} {
+    lassign [span $name] e0 e1
+    dstack $name 2 [string index $layer end] [expr {$e0 + 0.06}] -0.72 [expr {$e1 - 0.06}] 0.04
+    drect $name $layer $e0 $bottom $e1 0.1
+}
+
+# collector bar widened upward on Metal1 and taken to Metal3
+proc collector_tap {name top level} {
+    lassign [span $name] e0 e1
+    drect $name m1 $e0 1.02 $e1 $top
+    dstack $name 1 $level [expr {$e0 + 0.06}] 1.08 [expr {$e1 - 0.06}] [expr {$top - 0.06}]
+}
+
+# one via on the base bar at local x0..x1, with Metal2 running down to y;
+# no metal is grown toward the emitter, which is 0.25 um away
+proc base_tap {name lx0 lx1 ly} {
+    drect $name m2 [expr {$lx0 - 0.06}] -1.24 [expr {$lx1 + 0.06}] -1.04
+    drect $name m2 $lx0 -1.04 $lx1 $ly
+    lappend ::vias [list via1 {*}[local $name $lx0 -1.24 $lx1 -1.04]]
+}
+
+# shorted dummy: collector, base and emitter to a Metal3 plate on ground
+proc dummy {name x y flip} {
+    npn $name 1 $x $y $flip
+    drect $name m1 0.9 1.01 1.9 1.25
+    drect $name m1 0.9 -1.26 1.9 -1.02
+    drect $name m1 1.4 -1.26 1.9 1.25
+    dstack $name 1 3 1.45 -0.7 1.85 0.7
+    dvia $name via2 -0.865 -0.72 0.865 0.71
+    drect $name m3 -0.925 -0.9 2.0 0.9
+}
+
+# Floorplan
+#   rows, bottom to top: driver (y = 0), common emitter (ce), cascode (cas)
+#   units are placed ABBA about x = 0, the right half flipped
+set gap 1.0
+set ce 18.71
+set cas [expr {$ce + 8.2}]
+set half8 9.625
+set half4 5.925
+set half1 3.15
+
+set c6 [expr {$half1 + $gap + $half8}]
+set c4 [expr {$c6 + 2 * $half8 + $gap}]
+set cdummy [expr {$c4 + $half8 + $gap + $half1}]
+set c1 [expr {$half1 + $gap + $half4}]
+set cdrvdummy [expr {$c1 + $half4 + $gap + $half1}]
+
+# output row: Q4 Q6 Q12 Q7 Q5, p n ref n p
+npn Q4 8 [expr {-$c4 - 6.475}] $ce 0
+npn Q6 8 [expr {-$c6 - 6.475}] $ce 0
+npn Q12 1 0 $ce 0
+npn Q7 8 [expr {$c6 + 6.475}] $ce 1
+npn Q5 8 [expr {$c4 + 6.475}] $ce 1
+dummy D3 [expr {-$cdummy}] $ce 1
+dummy D4 $cdummy $ce 0
+
+# cascode row, each unit above its own common-emitter unit
+npn Q8 8 [expr {-$c4 - 6.475}] $cas 0
+npn Q10 8 [expr {-$c6 - 6.475}] $cas 0
+npn Q11 8 [expr {$c6 + 6.475}] $cas 1
+npn Q9 8 [expr {$c4 + 6.475}] $cas 1
+dummy D5 [expr {-$cdummy}] $cas 1
+dummy D6 $cdummy $cas 0
+
+# driver row: Q1 Q3 Q2 with the reference on the axis
+npn Q1 4 [expr {-$c1 - 2.775}] 0 0
+npn Q3 1 0 0 0
+npn Q2 4 [expr {$c1 + 2.775}] 0 1
+dummy D1 [expr {-$cdrvdummy}] 0 1
+dummy D2 $cdrvdummy 0 0
+
+# Resistors, drawn by Magic's generators without bar contacts
+proc resistor {name type cx cy params} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::$type $name {*}$params bar 0 guard 0
+    select cell $name
+    lassign [box values] x0 y0 x1 y1
+    move to [expr {$cx - ($x1 - $x0) / 2.0}] [expr {$cy - ($y1 - $y0) / 2.0}]
+    select clear
+}
+
+# driver emitter resistors below their devices, each end with two rows of
+# contacts, because one row holds less than the driver's average current;
+# rtop and rbottom are the centres of the upper and lower contact rows
+set rlength 20
+set rtop -4.49
+set rdrv [expr {$rtop - $rlength / 2.0 - 0.37}]
+set rbottom [expr {$rdrv - $rlength / 2.0 - 0.37}]
+set rx [expr {$c1 - 1.025}]
+set rends {end_contact_size 0.5 res_to_endcont 0.37 vias 0}
+resistor R1 rsil [expr {-$rx}] $rdrv [list w 4 l $rlength {*}$rends]
+resistor R2 rsil $rx $rdrv [list w 4 l $rlength {*}$rends]
+resistor R3 rsil 0 $rdrv [list w 1 l $rlength {*}$rends]
+
+# two rows of Via1 over each end's contacts
+foreach {cx w} [list [expr {-$rx}] 4 0 1 $rx 4] {
+    foreach cy [list $rtop $rbottom] {
+        via via1 [expr {$cx - $w / 2.0 + 0.1}] [expr {$cy - 0.305}] [expr {$cx + $w / 2.0 - 0.1}] [expr {$cy + 0.305}]
+    }
+}
+
+# output reference's base resistor in the cascode row's centre slot
+set r4 [expr {$ce + 9.2}]
+resistor R4 rppd 0 $r4 {w 0.5 l 8.7}
+
+# Ground
+#   one bus on Metal3 to Metal5 between the driver and output rows, which
+#   every emitter plate joins
+set bus0 2.8
+set bus1 11.2
+set edge [expr {$cdummy + 6.2}]
+foreach layer {m3 m4 m5} {
+    rect $layer [expr {-$edge}] $bus0 $edge $bus1
+}
+stack 3 5 [expr {-$edge + 0.3}] [expr {$bus0 + 0.3}] [expr {$edge - 0.3}] [expr {$bus1 - 0.3}]
+pin gnd m3 [expr {-$edge}] $bus0 [expr {-$edge + 2}] $bus1
+pin gnd m3 [expr {$edge - 2}] $bus0 $edge $bus1
+
+# substrate ties under the bus
+rect psd -44 4.95 44 6.05
+rect psc -43.8 5.15 43.8 5.85
+rect m1 -43.8 5.15 43.8 7.0
+stack 1 3 -43.7 6.2 43.7 6.9
+
+# output units and their reference: emitters straight down to the bus on
+# Metal4, which keeps the plates further from the base lines
+foreach name {Q4 Q6 Q12 Q7 Q5 D3 D4} {
+    if {$name in {D3 D4}} {
+        drect $name m3 -0.925 [expr {$bus1 - $ce}] 2.0 0.9
+    } else {
+        emitter_plate $name [expr {$bus1 - $ce}] m4
+    }
+}
+
+# outer risers: the cascode dummies and the driver resistors' return
+set riser0 [expr {$cdummy + 3.2}]
+foreach side {-1 1} {
+    rect m3 [expr {$side * $riser0}] $bus1 [expr {$side * $edge}] [expr {$cas + 0.9}]
+}
+foreach name {D5 D6} {
+    lassign [local $name -0.925 -0.9 2.0 0.9] x0 y0 x1 y1
+    rect m3 $x0 $y0 [expr {$x0 < 0 ? -$edge : $edge}] $y1
+}
+
+# driver resistors' return: a Metal3 line below them and two risers, each
+# wide enough for one driver's peak current
+set riser1 [expr {$cdrvdummy + 4.0}]
+set return0 [expr {$rbottom - 5.8}]
+rect m3 [expr {-$riser1 - 6.2}] $return0 [expr {$riser1 + 6.2}] [expr {$rbottom + 0.4}]
+foreach side {-1 1} {
+    rect m3 [expr {$side * $riser1}] $return0 [expr {$side * ($riser1 + 6.2)}] $bus0
+}
+set landing {R1 3.0 R3 0.6 R2 3.0}
+foreach {name half} $landing {
+    set cx [expr {$name eq "R1" ? -$rx : ($name eq "R2" ? $rx : 0)}]
+    rect m2 [expr {$cx - $half}] [expr {$rbottom - 1.3}] [expr {$cx + $half}] [expr {$rbottom + 0.37}]
+    via via2 [expr {$cx - $half + 0.06}] [expr {$rbottom - 1.2}] [expr {$cx + $half - 0.06}] [expr {$rbottom + 0.08}]
+}
+foreach name {D1 D2} {
+    lassign [local $name -0.925 -0.9 2.0 0.9] x0 y0 x1 y1
+    rect m3 $x0 $y0 [expr {$x0 < 0 ? -$riser1 : $riser1}] $y1
+}
+
+# Driver
+# emitters to their resistors on Metal3; the Metal2 landing above each
+# resistor holds enough Via2 for the driver's peak current
+foreach {name res} {Q1 R1 Q2 R2 Q3 R3} {
+    set half [dict get $landing $res]
+    set cx [expr {$res eq "R1" ? -$rx : ($res eq "R2" ? $rx : 0)}]
+    emitter_plate $name -1.5
+    rect m3 [expr {$cx - $half - 0.06}] [expr {$rtop - 0.4}] [expr {$cx + $half + 0.06}] -1.0
+    rect m2 [expr {$cx - $half}] [expr {$rtop - 0.37}] [expr {$cx + $half}] [expr {$rtop + 1.3}]
+    via via2 [expr {$cx - $half + 0.06}] [expr {$rtop - 0.08}] [expr {$cx + $half - 0.06}] [expr {$rtop + 1.2}]
+}
+pin edp m3 [expr {-$rx - 0.5}] -3 [expr {-$rx + 0.5}] -2
+pin edn m3 [expr {$rx - 0.5}] -3 [expr {$rx + 0.5}] -2
+pin erd m3 -0.4 -3 0.4 -2
+
+# collectors dp and dn on Metal2
+foreach {name net} {Q1 dp Q2 dn} {
+    collector_tap $name 2.6 2
+    lassign [span $name] e0 e1
+    lassign [local $name $e0 1.02 $e1 2.6] x0 y0 x1 y1
+    pin $net m2 $x0 $y0 $x1 $y1
+}
+
+# bases from the bottom edge
+set bottom [expr {$return0 - 0.6}]
+foreach {name net} {Q1 bdp Q2 bdn} {
+    base_tap $name -0.9 0.1 [expr {$bottom}]
+    lassign [local $name -0.9 0 0.1 0] x0 y0 x1 y1
+    pin $net m2 $x0 $bottom $x1 [expr {$bottom + 1}]
+}
+
+# reference diode: collector and base joined on Metal1
+drect Q3 m1 -2.4 1.01 -0.9 1.25
+drect Q3 m1 -2.4 -1.26 -0.9 -1.02
+drect Q3 m1 -2.4 -1.26 -1.9 1.25
+pin refd m1 {*}[local Q3 -2.4 -0.5 -1.9 0.5]
+
+# Output stage
+# common-emitter collectors up to their own cascode's emitter on Metal3
+set strap_top [expr {$cas - $ce + 0.1}]
+foreach {unit cascode} {Q4 Q8 Q6 Q10 Q7 Q11 Q5 Q9} {
+    collector_tap $unit 2.6 3
+    lassign [span $unit] e0 e1
+    drect $unit m3 $e0 1.02 $e1 $strap_top
+    dvia $cascode via2 [expr {$e0 + 0.06}] -0.72 [expr {$e1 - 0.06}] 0.04
+}
+
+# each stack keeps its own middle node, so that every unit is alone on its nets
+foreach {name net} {Q4 mp Q5 mp2 Q6 mn Q7 mn2} {
+    pin $net m3 {*}[local $name 4.0 5.0 9.0 6.0]
+}
+
+# bases of the output units: two lines below the row, fed at the units' inner
+# ends. bon runs on past its own taps as far as bop's and is drawn wider, to
+# make up for bop's longer taps, so that both bases carry the same capacitance.
+set bon_reach [expr {$c4 + 6.475 - 13.2 - 0.6}]
+foreach {net a b y0 y1} {bop Q4 Q5 13.3 13.6 bon Q6 Q7 15.7 16.5} {
+    foreach name [list $a $b] {
+        base_tap $name 13.2 13.5 [expr {$y0 - $ce}]
+    }
+    lassign [local $a 13.2 0 13.2 0] xa
+    lassign [local $b 13.2 0 13.2 0] xb
+    if {$net eq "bon"} {
+        set xa [expr {-$bon_reach}]
+        set xb $bon_reach
+    }
+    rect m2 $xa $y0 $xb $y1
+    pin $net m2 -0.5 $y0 0.5 $y1
+}
+
+# cascode bases on the vcas line
+set vcas0 [expr {$ce + 3.75}]
+set vcas1 [expr {$ce + 4.05}]
+foreach name {Q8 Q10 Q11 Q9} {
+    base_tap $name -0.7 -0.4 [expr {$vcas0 - $cas}]
+}
+lassign [local Q8 -0.7 0 -0.7 0] xa
+lassign [local Q9 -0.7 0 -0.7 0] xb
+rect m2 [expr {$xa - 1.5}] $vcas0 [expr {$xb + 1.5}] $vcas1
+pin vcas m2 [expr {$xa - 1.5}] $vcas0 [expr {$xa - 0.5}] $vcas1
+pin vcas m2 [expr {$xb + 0.5}] $vcas0 [expr {$xb + 1.5}] $vcas1
+
+# cascode collectors: the collector bar widened on Metal1, then one small via
+# tower per emitter finger up to Metal5, with one TopVia1 each, under a
+# TopMetal1 plate. Towers rather than full-length strips on every level,
+# because the strips' edges carried most of the collector's capacitance. The
+# cuts are sized for the average collector current.
+foreach name {Q8 Q10 Q11 Q9} {
+    lassign [span $name] e0 e1
+    drect $name m1 $e0 1.02 $e1 1.96
+    for {set finger 0} {$finger < 8} {incr finger} {
+        set xc [expr {$finger * 1.85}]
+        dstack $name 1 5 [expr {$xc - 0.51}] 1.7 [expr {$xc + 0.51}] 1.9
+        dvia $name via5 [expr {$xc - 0.31}] 1.7 [expr {$xc + 0.31}] 2.32
+    }
+    drect $name m6 $e0 1.3 $e1 2.94
+}
+
+# Collector buses
+#   cp joins its outer units with a TopMetal2 bus above the row, fed by two
+#   TopVia2 at each unit's inner end. cn joins the TopMetal1 plates of its
+#   inner units across the centre, rises on TopMetal1 under the cp bus and
+#   changes to TopMetal2 just above it. Both leave at the top edge, 2.8 um
+#   wide for the peak current of two units.
+set cpbus0 [expr {$cas + 4.0}]
+set cpbus1 [expr {$cpbus0 + 2.0}]
+set top [expr {$cas + 18.0}]
+set exit0 2.6
+set exit1 5.4
+
+foreach name {Q8 Q9} {
+    dvia $name via6 9.94 1.17 13.8 3.07
+    drect $name m7 11.84 1.11 13.86 [expr {$cpbus1 - $cas}]
+}
+lassign [local Q8 13.86 0 13.86 0] cp_left
+lassign [local Q9 13.86 0 13.86 0] cp_right
+rect m7 $cp_left $cpbus0 $cp_right $cpbus1
+rect m7 [expr {-$exit1}] $cpbus0 [expr {-$exit0}] $top
+pin cp m7 [expr {-$exit1}] [expr {$top - 2}] [expr {-$exit0}] $top
+
+set plate0 [expr {$cas + 1.3}]
+lassign [local Q10 13.875 0 13.875 0] cn_left
+lassign [local Q11 13.875 0 13.875 0] cn_right
+rect m6 $cn_left $plate0 $cn_right [expr {$cas + 2.94}]
+rect m6 $exit0 $plate0 $exit1 [expr {$cpbus1 + 6.0}]
+via via6 3.05 [expr {$cpbus1 + 2.06}] 4.95 [expr {$cpbus1 + 5.92}]
+rect m7 $exit0 [expr {$cpbus1 + 2.0}] $exit1 $top
+pin cn m7 $exit0 [expr {$top - 2}] $exit1 $top
+
+# A TopMetal2 stub on the cn exit, along the top edge, stands in for the
+# longer cp bus, so that both collectors carry the same capacitance
+rect m7 $exit1 [expr {$top - 2}] [expr {$exit1 + 40}] $top
+
+# Output reference
+# collector refo to the lower end of R4 on Metal3
+collector_tap Q12 2.0 3
+set r4low [expr {$r4 - 4.59}]
+set r4high [expr {$r4 + 4.59}]
+rect m3 -0.4 [expr {$ce + 1.02}] 0.4 [expr {$r4low + 0.3}]
+rect m2 -0.3 [expr {$r4low - 0.25}] 0.3 [expr {$r4low + 0.25}]
+via via2 -0.12 [expr {$r4low - 0.12}] 0.12 [expr {$r4low + 0.12}]
+pin refo m3 -0.4 [expr {$ce + 2.5}] 0.4 [expr {$ce + 3.5}]
+
+# base bro from the upper end of R4 down on Metal4
+drect Q12 m1 -2.45 -1.6 -0.9 -1.02
+dstack Q12 1 4 -2.39 -1.54 -1.61 -1.08
+rect m4 -2.45 [expr {$ce - 1.6}] -1.55 [expr {$r4high + 0.4}]
+rect m4 -2.45 [expr {$r4high - 0.3}] 0.4 [expr {$r4high + 0.4}]
+rect m2 -0.3 [expr {$r4high - 0.25}] 0.3 [expr {$r4high + 0.25}]
+rect m3 -0.3 [expr {$r4high - 0.25}] 0.3 [expr {$r4high + 0.25}]
+stack 2 4 -0.12 [expr {$r4high - 0.12}] 0.12 [expr {$r4high + 0.12}]
+pin bro m4 -2.45 [expr {$ce + 4}] -1.55 [expr {$ce + 5}]
+
+# cuts last
+foreach cut $vias {
+    lassign $cut type x0 y0 x1 y1
+    rect $type $x0 $y0 $x1 $y1
+}
+
+select top cell
+puts "core: [box values]"
+gds write $build/core.gds
+quit -noprompt

@@ -10,7 +10,7 @@ short-range mode. Everything runs from one 1.6 V supply.
 ```
             input_match        core             interstage          core             output_match
 inp ──┐   ┌─────────────┐   ┌──────────┐      ┌──────────────┐   ┌──────────┐   ┌─────────────────────────┐
-      ├──►│ C, L, rppd  │──►│ driver   │─────►│ L, C, rsil,  │──►│ cascode  │──►│ choke, 20 pH, cap_cmim, │──► out
+      ├──►│ C, L, rppd  │──►│ driver   │─────►│ L, C, rsil,  │──►│ cascode  │──►│ choke, traps, cap_cmim, │──► out
 inn ──┘   │ to refd     │   │ CE pair  │      │ supply filter│   │ pair     │   │ Guanella 1:4, own return│──► out_ret
           └─────────────┘   └──────────┘      └──────────────┘   └──────────┘   └─────────────────────────┘
                  ▲ refd           ▲                  ▲ refo         ▲ vcas
@@ -23,7 +23,9 @@ The Guanella balun is two coupled 100 ohm lines, an eighth-wave at 27 GHz,
 modelled as a ladder of eight coupled-inductor sections with a Q of 15. Every
 terminal of a Guanella is one DC node, so the collectors are fed by their own
 centre-tapped choke and reach the balun through a 20 pH inductor and a
-cap_cmim. The balun's common return (`ring`) and the load's return
+cap_cmim. A series trap from each collector to ground, resonant at 52 GHz,
+shorts the collectors' second harmonic, which is mostly common mode and
+which the balun does not load. The balun's common return (`ring`) and the load's return
 (`out_ret`) are separate nodes that join gnd only at the top level and through
 a return strap, so no ideal ground shorts the return path (Transmission Line
 Transformers for Broadband K/Ka Power Amplifiers in Bulk CMOS, section 3.3).
@@ -37,7 +39,7 @@ Transformers for Broadband K/Ka Power Amplifiers in Bulk CMOS, section 3.3).
 | out_ret | output return | the load's return, joined to gnd inside |
 | vdd | supply | 1.6 V ± 5% |
 | gnd | ground | 0 V |
-| iref | bias reference | 50 µA into the pin |
+| iref | bias reference | 50 µA into the pin; left open, the IP draws at most 10 µA |
 | range | static control | vdd selects the high range, 0 or open the low range |
 
 ## Results
@@ -79,15 +81,18 @@ project's own and holds the low range's band (doc/design_review.rst, S1).
 ## Running it
 
 The project needs these tools on the machine: `signoff` (the sign-off
-command), ngspice 45, xschem, GNU make and the IHP SG13G2 PDK under
-`PDK_ROOT`. Python packages (numpy, scipy, scikit-rf, spicelib, pytest,
+command), ngspice 45, xschem, Magic, GNU make, the IHP SG13G2 PDK under
+`PDK_ROOT`, and a Python with the `klayout` module in `PYTHON_EXE` for the
+kit's npn13G2 PCells. Python packages (numpy, scipy, scikit-rf, spicelib, pytest,
 matplotlib) are installed into `build/venv` by `make venv`.
 
 | Command | What it does |
 |---|---|
+| `make layout` | the drawn core, `build/layout/core.gds` |
 | `make sim-tt` | the whole circuit at the typical corner: -3 dBm drive at 26 GHz |
 | `make test` | the unit tests of the measurement code and the passive models |
 | `make signoff` | `signoff run signoff/thimble.toml`, every row at every corner |
+| `make crossings` | the crossings of process, passives, supply and temperature, outside CI |
 | `bash .ci/run` | what CI runs: build, tests, sign-off, then the pending list |
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
@@ -98,10 +103,11 @@ that everything that failed stands in `signoff/pending`, with its reason.
 | Folder | Contents |
 |---|---|
 | `xschem/` | the five leaf cells and the symbols of the passive models |
+| `layout/` | the drawn core: Magic script, PCell export, EXTBlock fix-up and plot |
 | `models/` | the spiral inductor and Guanella balun models |
 | `spice/` | the top level, `thimble.spice` |
 | `benches/` | the ngspice testbenches |
 | `thimble/` | the measurement code that the benches' post steps run |
 | `tests/` | unit tests, their decks (`tests/cases/`) and planted faults (`tests/faults/`) |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`thimble.toml`, and `core.toml` for the drawn core), the locked limits, the pending list and the crossings configuration |
 | `doc/` | design notes, the design review and the design failures |
