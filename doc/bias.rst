@@ -60,8 +60,8 @@ to 170 uA at +3 dBm drive at slow_cold, which is too much for a diode and
 resistor fed from a small source. The reference is therefore a shunt
 regulator. ``MP6`` sources about 1.2 mA into ``vcas`` in the high range and
 0.45 mA in the low range, because its diode ``MP5`` is fed by 6 NMOS units
-and ``MS7`` adds 10 more with ``range``. ``R1`` (rppd, 3.4 kohm) connects
-``vcas`` to the base of ``Q1`` (npn13G2, Nx=1), and ``MN6`` sinks a fixed
+and ``MS7`` adds 10 more with ``range``. ``R1`` (rppd, 3.8 kohm) connects
+``vcas`` to the base of ``Q1`` (npn13G2, Nx=4), and ``MN6`` sinks a fixed
 100 uA from that base. The collector of ``Q1`` reaches ``vcas`` through
 ``Vloop``, a 0 V source where the vcas_loop testbench injects, so ``Q1``
 takes the part of the source current that the load and ``R1`` leave. This
@@ -69,7 +69,7 @@ gives
 
 .. math::
 
-   V_{cas} = V_{BE}(Q_1) + 100\,\mu A \cdot R_1 \approx V_{BE} + 0.34\,V
+   V_{cas} = V_{BE}(Q_1) + 100\,\mu A \cdot R_1 \approx V_{BE} + 0.38\,V
 
 which tracks the temperature of a diode. The output resistance is about
 1/gm of ``Q1`` plus ``R1`` over beta. With ``Q1`` near 1 mA it is about
@@ -79,6 +79,11 @@ regulator, with 250 uA in ``Q1`` and 15.6 kohm in ``R1``, moved it by 33 to
 37 mV (see the design failures note). ``C4`` (0.94 pF) bypasses ``R1``.
 Without it the base resistance makes the regulator inductive. ``C1`` holds
 the impedance at RF.
+
+``Q1`` is Nx=4 because it carries about 1 mA. With Nx=1 its self-heating
+made its Vbe fall as its current rose below the thermal corner, so the
+measured loop gain turned to positive feedback below about 100 kHz at the
+hot corners (see the design failures note).
 
 Results
 -------
@@ -95,16 +100,16 @@ taken 5 ns before the end of its phase.
 ===========  ======  ===========  ===========  ========  ===========  ==========
 Corner       Range   refd (mA)    refo (mA)    vcas (V)  Supply (mA)  Overhead
 ===========  ======  ===========  ===========  ========  ===========  ==========
-tt           low     0.316        0.226        1.170     1.036        461 uA
-tt           high    0.895        0.627        1.223     2.831        1230 uA
+tt           low     0.316        0.226        1.162     1.036        461 uA
+tt           high    0.895        0.627        1.201     2.832        1232 uA
 slow_cold    low     0.313        0.224        1.248     1.025        449 uA
-slow_cold    high    0.884        0.620        1.301     2.779        1182 uA
-fast_hot     low     0.321        0.230        1.080     1.053        480 uA
-fast_hot     high    0.911        0.639        1.134     2.884        1276 uA
-slow_hot     low     0.315        0.225        1.159     1.031        408 uA
-slow_hot     high    0.891        0.625        1.228     2.804        1094 uA
-fast_cold    low     0.315        0.225        1.168     1.033        481 uA
-fast_cold    high    0.891        0.625        1.208     2.819        1275 uA
+slow_cold    high    0.884        0.620        1.283     2.785        1188 uA
+fast_hot     low     0.321        0.230        1.063     1.053        480 uA
+fast_hot     high    0.911        0.639        1.106     2.885        1277 uA
+slow_hot     low     0.315        0.225        1.148     1.031        408 uA
+slow_hot     high    0.891        0.625        1.200     2.810        1099 uA
+fast_cold    low     0.315        0.225        1.164     1.033        481 uA
+fast_cold    high    0.891        0.625        1.194     2.820        1276 uA
 ===========  ======  ===========  ===========  ========  ===========  ==========
 
 The corners are tt (mos_tt, typical, 1.6 V, 27 C), slow_cold (mos_ss, wcs,
@@ -120,17 +125,17 @@ current of ``Q1``, which holds ``vcas`` under drive.
 ===========  ==========  ==========  ============  ============  ================
 Corner       refd ratio  refo ratio  refd settles  vcas settles  ``refd`` node
 ===========  ==========  ==========  ============  ============  ================
-tt           0.353       0.360       31 ns         12 ns         0.906 V
-slow_cold    0.354       0.361       30 ns         11 ns         0.954 V
-fast_hot     0.353       0.359       32 ns         13 ns         0.849 V
-slow_hot     0.353       0.360       37 ns         44 ns         0.887 V
-fast_cold    0.354       0.360       28 ns         13 ns         0.921 V
+tt           0.353       0.360       31 ns         16 ns         0.906 V
+slow_cold    0.354       0.361       30 ns         16 ns         0.954 V
+fast_hot     0.353       0.359       32 ns         16 ns         0.849 V
+slow_hot     0.353       0.360       37 ns         37 ns         0.887 V
+fast_cold    0.354       0.360       28 ns         16 ns         0.921 V
 ===========  ==========  ==========  ============  ============  ================
 
 The ratio is the low range current over the high range current. The settling
 time of ``refd`` runs from the range step to 1% of the final value, and that
 of ``vcas`` to its last entry into a 5 mV band around its final value. The
-high range raises ``vcas`` by about 50 mV, because ``Q1`` then carries more
+high range raises ``vcas`` by 30 to 50 mV, because ``Q1`` then carries more
 current. At slow_hot ``vcas`` rises to its final value without overshoot and
 takes longer. The ``refd`` node voltage is
 taken in the high range. With the bench diode it stays below 0.96 V, which
@@ -140,11 +145,12 @@ The bench also runs two ac analyses in the high range. The supply ripple
 reaches ``refd`` as a relative current change of 7 to 11% per volt at 1 MHz,
 57 to 75% per volt at 100 MHz and 169 to 192% per volt at 1 GHz. At 1 GHz
 this is mostly the drain capacitance of ``MP2`` to its well at ``vdd``. The
-``vcas`` impedance is 64 to 107 ohm at 1 MHz (81 ohm at tt), 25 to 29 ohm at
+``vcas`` impedance is 34 to 65 ohm at 1 MHz (45 ohm at tt), 21 to 26 ohm at
 1 GHz and 1.2 to 1.4 ohm at 25 GHz.
 
 The tables in this section come from runs of ``benches/bias_dc.spice`` at the
-five corners on 2026-12-21, after the ``vcas`` regulator was strengthened.
+five corners on 2026-12-21, after the ``vcas`` regulator was strengthened
+and its ``Q1`` widened to Nx=4.
 
 Checks outside the bench
 ------------------------

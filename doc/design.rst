@@ -80,7 +80,9 @@ across the interstage tank limits the swing at the output bases, which keeps
 that rise smaller than in the first circuit (45 mA). The table gives the
 figures of large_26g and soa_overdrive from ``signoff sim
 signoff/thimble.toml large_22g large_26g large_30g soa_overdrive --corner
-tt,slow_cold,fast_hot`` of 2026-12-21, on the extracted core.
+tt,slow_cold,fast_hot`` of 2026-12-21, on the extracted core of the first
+layout. The ``vcas`` move comes from a later run of soa_overdrive, after
+``Q1`` of the regulator was widened to Nx=4.
 
 ====================================  ==========  ==========  ==========
 Figure at 26 GHz                      tt          slow_cold   fast_hot
@@ -91,7 +93,7 @@ output second harmonic (dBc)          -36.8       -33.2       -38.7
 peak Vcb, -3 dBm drive (V)            1.58        1.37        1.86
 peak Vce, -3 dBm drive (V)            2.24        2.10        2.45
 peak Vcb, +3 dBm drive (V)            1.65        1.54        1.93
-``vcas`` move, +3 dBm drive (mV)      10.9        16.7        8.2
+``vcas`` move, +3 dBm drive (mV)      4.6         8.4         2.4
 ====================================  ==========  ==========  ==========
 
 In the first circuit the collectors carried 0.79 V of common-mode second

@@ -177,8 +177,9 @@ model, which is not built yet.
        also let ``vcas`` move 33 to 37 mV as the cascodes' base current rose.
      - high
      - Peak Vcb stays the hard limit. The hold of the base network is a row:
-       ``vcas`` moves at most 20 mV at +3 dBm drive. ``Q1`` now runs near
-       1.1 mA, which gives 8 to 17 mV.
+       ``vcas`` moves at most 20 mV at +3 dBm drive. ``Q1`` is now an Nx=4
+       device near 1.1 mA, which gives 2.4 to 8.4 mV at the corners and at
+       most 12.2 mV at the crossings.
      - vcas_hold, vcas_loop
    * - V8
      - A circuit slip that moves the model's fit moves the transistors with

@@ -107,9 +107,28 @@ own collector current. Its output resistance is about 1/gm plus R1 over beta,
 and at 250 uA in Q1 that is about 100 ohm.
 
 The regulator now runs Q1 at about 1.1 mA in the high range (``MP6`` doubled
-and fed from 16 units) and sets the drop with 100 uA in a 3.4 kohm ``R1``.
-A DC load of 100 uA now moves ``vcas`` by 6 mV at tt. The added units are
-switched by ``range``, so the low range keeps its current share.
+and fed from 16 units) and sets the drop with 100 uA in ``R1``. A DC load of
+100 uA moved ``vcas`` by 6 mV at tt. The added units are switched by
+``range``, so the low range keeps its current share.
+
+Self-heating turned the vcas loop over
+--------------------------------------
+
+The first ``make crossings`` run after that change could not measure the
+vcas_loop phase margin at fast_hot_lowv and ff_wcs: the loop gain read 55 dB
+at a phase of -180 degrees at 1 kHz, and turned to a normal -70 to -90
+degrees only above 1 MHz. The same run moved ``vcas`` by 20.6 mV at ff_wcs
+against the 20 mV of vcas_hold. The CI corner fast_hot has the same
+transistors and temperature and would have failed the same way.
+
+The cause was ``Q1`` itself, an Nx=1 device at 1 mA and 85 C. Below its
+thermal corner, its own heating lowered its Vbe as its current rose, which
+reversed the sign of the loop gain at low frequency. ``Q1`` is now Nx=4, and
+``R1`` went from 3.4 to 3.8 kohm to keep ``vcas`` near 1.2 V at tt. A hand
+copy of the vcas_loop deck at fast_hot_lowv then gave 62 dB of loop gain at
+0 degrees and 93.6 degrees of margin, and ``signoff sim`` of vcas_loop and
+soa_overdrive at fast_hot_lowv, ff_wcs, fast_hot, tt and slow_cold gave at
+least 92.4 degrees and at most 12.2 mV (2026-12-21).
 
 Tuning moved on the extracted core
 ----------------------------------

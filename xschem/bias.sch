@@ -166,16 +166,16 @@ C {lab_pin.sym} 2080 210 0 0 {name=l78 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 2120 240 0 1 {name=l79 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 2120 210 0 1 {name=l80 sig_type=std_logic lab=gnd}
 T {40 units set the drop across R1} 2080 252 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 -150 0 0 {name=R1 w=1u l=13u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 -150 0 0 {name=R1 w=1u l=14.4u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 -180 0 0 {name=l81 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 2100 -120 0 0 {name=l82 sig_type=std_logic lab=vbase}
-T {3.4 k, 0.34 V at 100 uA} 2080 -108 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 2400 50 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+T {3.8 k, 0.38 V at 100 uA} 2080 -108 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2400 50 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 2420 20 0 1 {name=l83 sig_type=std_logic lab=q1c}
 C {lab_pin.sym} 2380 50 0 0 {name=l84 sig_type=std_logic lab=vbase}
 C {lab_pin.sym} 2420 80 0 1 {name=l85 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 2420 50 0 1 {name=l86 sig_type=std_logic lab=gnd}
-T {shunt, takes the spare current} 2380 92 0 0 0.2 0.2 {}
+T {shunt, takes the spare current, Nx=4 against self-heating} 2380 92 0 0 0.2 0.2 {}
 C {devices/vsource.sym} 2560 -50 0 0 {name=Vloop value=0}
 C {lab_pin.sym} 2560 -80 0 1 {name=l93 sig_type=std_logic lab=q1c}
 C {lab_pin.sym} 2560 -20 0 1 {name=l94 sig_type=std_logic lab=vcas}
