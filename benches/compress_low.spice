@@ -2,10 +2,12 @@ compress_low: stepped drive at 26 GHz, low range
 .param range_level=0
 .include benches/fixture.spice
 
-* step the available drive from -30 to -5 dBm, each level ramped in 1 ns and held 25 ns
-.func envelope(t) {pwl(t, 0, 0, 1n, 0, 2n, 0.01414, 27n, 0.01414, 28n, 0.02822, 53n, 0.02822, 54n, 0.05630,
-+ 79n, 0.05630, 80n, 0.10012, 105n, 0.10012, 106n, 0.15868, 131n, 0.15868,
-+ 132n, 0.25148, 157n, 0.25148)}
+* step the available drive from -30 to +1 dBm, each level ramped in 1 ns and held 25 ns
+* The lowest two levels set the small-signal gain, and the top levels reach
+* compression at fast_hot, where the low range compresses latest.
+.func envelope(t) {pwl(t, 0, 0, 1n, 0, 2n, 0.01414, 27n, 0.01414, 28n, 0.04472,
++ 53n, 0.04472, 54n, 0.11233, 79n, 0.11233, 80n, 0.19976, 105n, 0.19976, 106n,
++ 0.31660, 131n, 0.31660, 132n, 0.50178, 157n, 0.50178)}
 bdrive_p drive_p 0 v = envelope(time)*sin(2*pi*26e9*time)
 bdrive_n drive_n 0 v = -envelope(time)*sin(2*pi*26e9*time)
 rdrive_p drive_p inp 50

@@ -159,3 +159,18 @@ contacts are rated 1.8 mA by the kit's contact current rule, against 3.5 mA
 of average emitter current. The emitter resistors are now 4 by 20 um, with
 the same resistance and twice the contact width, and the reference emitter
 resistor 1 by 20 um.
+
+Low-range compression out of reach at fast_hot
+----------------------------------------------
+
+The first CI run of this circuit (2026-12-22) could not measure op1db_low at
+fast_hot: the gain fell only 0.53 dB up to the top level of -5 dBm. The
+flatter interstage lowers the drive at the output bases, so the low range
+compresses later than in the first circuit. The stepped drive now runs from
+-30 to +1 dBm (-30, -20, -12, -7, -3 and +1 dBm) in the same 157 ns, and
+``signoff sim`` of compress_low gives an OP1dB of 8.89, 7.11 and 9.22 dBm at
+tt, slow_cold and fast_hot (2026-12-22).
+
+The planted interstage fault no longer applied after the coupling
+capacitors were resized, and its patch was written again against the new
+sizes (1.68 um drawn where 16.8 um was meant).
