@@ -7,7 +7,7 @@ import numpy as np
 from thimble import MeasurementError
 from thimble.figures import node_vector
 from thimble.raw import read_raw
-from thimble.tone import (CYCLES, SETTLE_GAP, check_span, fundamental, window,
+from thimble.tone import (CYCLES, SETTLE_GAP, check_span, clip, fundamental, window,
                           window_mean)
 
 # peak and hold windows
@@ -104,8 +104,7 @@ def window_max(t, x, t_start, t_end, cycles):
         raise MeasurementError(
             f"time step too coarse for a peak: {np.count_nonzero(inside)} simulated "
             f"points in {cycles} cycles, fewer than {PEAK_POINTS_PER_CYCLE} a cycle")
-    ends = np.interp([t_start, t_end], t, x)
-    return float(max(np.max(x[inside]), *ends))
+    return float(np.max(clip(t, x, t_start, t_end)[1]))
 
 
 def device_soa(data, hbt, freq, end, cycles=CYCLES):

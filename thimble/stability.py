@@ -7,7 +7,7 @@ import numpy as np
 
 from thimble import MeasurementError
 from thimble.raw import read_raw
-from thimble.tone import check_span, window_mean
+from thimble.tone import check_span, clip, window_mean
 
 # ring-down windows
 FALL_TIME = 2e-9
@@ -31,13 +31,6 @@ INJECTION_TOL = 1e-6
 # supply current settling
 SETTLE_REL = 1e-3
 SETTLE_ABS = 1e-12
-
-
-def _window(t, x, start, end):
-    """Return the samples of x on [start, end], with both ends interpolated."""
-    inside = (t > start) & (t < end)
-    ends = np.interp([start, end], t, x)
-    return np.concatenate(([ends[0]], x[inside], [ends[1]]))
 
 
 def ring_down(t, x, kick, what="response"):
@@ -67,8 +60,8 @@ def ring_down(t, x, kick, what="response"):
                                "before the kick")
     level = np.trapezoid(x[quiet], t[quiet]) / (t[quiet][-1] - t[quiet][0])
     before = np.max(np.abs(x[quiet] - level))
-    peak = np.max(np.abs(_window(t, x, kick, kick + FALL_TIME) - level))
-    residue = np.max(np.abs(_window(t, x, kick + FALL_TIME, end) - level))
+    peak = np.max(np.abs(clip(t, x, kick, kick + FALL_TIME)[1] - level))
+    residue = np.max(np.abs(clip(t, x, kick + FALL_TIME, end)[1] - level))
     if not peak > 0 or before > peak * 10 ** (-QUIET_DB / 20):
         raise MeasurementError(
             f"the {what} moved {before:.3g} before the kick and peaked at "

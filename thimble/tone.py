@@ -86,18 +86,19 @@ def window_mean(t, x, t_start, t_end):
     if not t_end > t_start:
         raise MeasurementError(f"empty window {t_start:.6g} to {t_end:.6g} s")
     check_span(t, t_start, t_end)
-    ts, xs = _clip(t, x, t_start, t_end)
+    ts, xs = clip(t, x, t_start, t_end)
     return float(np.trapezoid(xs, ts) / (t_end - t_start))
 
 
 def window_peak(t, x, t_start, t_end):
     """Return the largest |x| over [t_start, t_end]."""
     check_span(t, t_start, t_end)
-    _, xs = _clip(t, x, t_start, t_end)
+    _, xs = clip(t, x, t_start, t_end)
     return float(np.max(np.abs(xs)))
 
 
-def _clip(t, x, t_start, t_end):
+def clip(t, x, t_start, t_end):
+    """Return (t, x) on [t_start, t_end], with both ends interpolated."""
     inside = (t > t_start) & (t < t_end)
     ends = np.interp([t_start, t_end], t, x)
     ts = np.concatenate(([t_start], t[inside], [t_end]))
