@@ -6,7 +6,7 @@ CELLS := input_match core interstage output_match bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all netlists venv test signoff sim-tt layout crossings clean
+.PHONY: all netlists venv test signoff sim-tt layout crossings datasheet touchstone clean
 
 all: netlists layout venv
 
@@ -61,5 +61,15 @@ crossings: all
 	signoff sim signoff/crossings/thimble_crossings.toml $(CROSSING_BENCHES) \
 	  --corner $(CROSSINGS) --samples 0 --out build/crossings
 
+# plots and Touchstone files of a finished sign-off run, which these never start
+RUN ?= build/signoff/thimble
+
+datasheet: venv
+	$(PYTHON) -m thimble.datasheet --run $(RUN) --out doc/plots
+
+touchstone: venv
+	$(PYTHON) -m thimble.touchstone --run $(RUN) --out build/touchstone
+
 clean:
-	rm -rf build/xschem build/signoff build/layout build/extracted build/crossings
+	rm -rf build/xschem build/signoff build/layout build/extracted build/crossings \
+	  build/touchstone

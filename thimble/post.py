@@ -12,6 +12,7 @@ from thimble.power import SENSE_FLOWS, SENSE_INTO_LOAD
 from thimble.stability import (kick_figures, loop_figures, no_iref_figures,
                                range_open_figures)
 from thimble.soa import HBT_TABLES, parse_hbt, soa_bench_figures
+from thimble.sparams import balance_figures
 
 PROG = "thimble.post"
 DESCRIPTION = "Command line: python -m thimble.post KIND --raw PATH [options]."
@@ -68,6 +69,10 @@ def parser():
     sp.add_argument("--idle", required=True, help="no-drive transient saved before the sp")
     sp.add_argument("--supply-source", required=True)
     sp.add_argument("--min-current-ma", type=float, required=True)
+
+    # add the balance kind
+    balance = kinds.add_parser("balance", help="amplitude and phase balance of an sp 3-port")
+    balance.add_argument("--raw", required=True)
 
     # add the large kind
     large = kinds.add_parser("large", help="output power, gain, PAE, supply power")
@@ -178,6 +183,8 @@ def join_negative_values(argv):
 def measure(args):
     if args.kind == "sp":
         return sp_figures(args.raw, args.idle, args.supply_source, args.min_current_ma)
+    if args.kind == "balance":
+        return balance_figures(args.raw)
     if args.kind == "idle":
         return idle_figures(args.raw, args.supply_source, args.phase_ends, args.ranges,
                             args.window, Load(args.load_plus, args.load_minus))

@@ -4,7 +4,7 @@ import numpy as np
 import skrf
 
 from thimble import MeasurementError
-from thimble.raw import vector
+from thimble.raw import read_raw, vector
 
 Z0 = 50.0
 
@@ -105,22 +105,37 @@ def value_at(freq, y, f):
     return float(band_values(freq, y, f, f)[0])
 
 
-def path_balance(freq, s3):
-    """Return (amplitude dB, phase degrees) of the worst imbalance of the two input paths, 22 to 30 GHz.
+def balance_curves(s3):
+    """Return (20 log |S31/S32| in dB, angle(S31/S32) - 180 in degrees) at every point.
 
-    The driver is a pair without a common tail, so S31 (inp to out) and S32
-    (inn to out) each follow one side of the amplifier. Balanced sides give
-    |S31| = |S32| and a phase difference of exactly 180 degrees. The figures
-    are the largest |20 log |S31/S32|| and the largest deviation from 180
-    degrees in the band.
+    Ports 1 and 2 are the two sides of a balanced pair and port 3 the
+    single-ended end, so balanced sides give 0 dB and 0 degrees. The phase is
+    wrapped to -180 to 180 degrees.
     """
     if np.any(s3[:, 2, 1] == 0):
         raise MeasurementError("S32 is zero, so the path balance is undefined")
     ratio = s3[:, 2, 0] / s3[:, 2, 1]
-    amplitude = np.abs(db(ratio))
-    phase = np.abs(np.degrees(np.angle(-ratio)))
-    return (float(np.max(band_values(freq, amplitude, *BAND))),
-            float(np.max(band_values(freq, phase, *BAND))))
+    return db(ratio), np.degrees(np.angle(-ratio))
+
+
+def path_balance(freq, s3):
+    """Return (amplitude dB, phase degrees) of the worst imbalance of the two paths into port 3, 22 to 30 GHz.
+
+    In the whole amplifier, a pair without a common tail, S31 (inp to out) and
+    S32 (inn to out) each follow one side. In the output network alone they
+    are the paths from cp and cn. The figures are the largest
+    |20 log |S31/S32|| and the largest deviation from 180 degrees in the band.
+    """
+    amplitude, phase = balance_curves(s3)
+    return (float(np.max(band_values(freq, np.abs(amplitude), *BAND))),
+            float(np.max(band_values(freq, np.abs(phase), *BAND))))
+
+
+def balance_figures(path):
+    """Return balance_db and balance_deg of the two paths into port 3 of a 3-port sp raw file."""
+    freq, s3 = s_matrix(read_raw(path), path=path)
+    balance_db, balance_deg = path_balance(freq, s3)
+    return {"balance_db": balance_db, "balance_deg": balance_deg}
 
 
 def small_signal_figures(freq, s2):

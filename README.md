@@ -103,6 +103,15 @@ on the extracted core at every corner (10.9 dBm at slow_cold at worst). The
 crossings of process, passives, supply and temperature are in
 doc/crossings.rst, and the layout in doc/layout.rst.
 
+## No logic
+
+thimble has no clocked or sequential logic. The range pin is a static level
+that the bias block's switches take directly, and nothing in the IP holds
+state. There is therefore no logic bench, no reset test, no OpenROAD flow
+and no logic fault: each of those checks a digital block, and this IP has
+none to check. No block is self-biased either, because the reference current
+comes in at `iref`, so there is no start-up circuit.
+
 ## Running it
 
 The project needs these tools on the machine: `signoff` (the sign-off
@@ -118,6 +127,8 @@ matplotlib) are installed into `build/venv` by `make venv`.
 | `make test` | the unit tests of the measurement code and the passive models |
 | `make signoff` | `signoff run signoff/thimble.toml`, every row at every corner |
 | `make crossings` | the crossings of process, passives, supply and temperature, outside CI |
+| `make datasheet` | the datasheet's plots and tables from a finished sign-off run (`RUN=build/signoff/thimble`) |
+| `make touchstone` | Touchstone files of each corner and range from a finished sign-off run, in `build/touchstone` |
 | `bash .ci/run` | what CI runs: build, tests, sign-off, then the pending list |
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
@@ -132,7 +143,7 @@ that everything that failed stands in `signoff/pending`, with its reason.
 | `models/` | the spiral inductor and Guanella balun models |
 | `spice/` | the top level, `thimble.spice` |
 | `benches/` | the ngspice testbenches |
-| `thimble/` | the measurement code that the benches' post steps run |
+| `thimble/` | the measurement code that the benches' post steps run, the Wiener model and its bench, and the datasheet script |
 | `tests/` | unit tests, their decks (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `signoff/` | the sign-off configurations (`thimble.toml`, and `core.toml` for the drawn core), the locked limits, the pending list and the crossings configuration |
 | `doc/` | design notes, the design review and the design failures |
