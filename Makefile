@@ -65,7 +65,7 @@ crossings: all
 RUN ?= build/signoff/thimble
 
 datasheet: venv
-	$(PYTHON) -m thimble.datasheet --run $(RUN) --out doc/plots
+	$(PYTHON) -m thimble.datasheet --run $(RUN) --out doc/plots --tables doc/datasheet_tables.rst
 
 touchstone: venv
 	$(PYTHON) -m thimble.touchstone --run $(RUN) --out build/touchstone

@@ -80,9 +80,13 @@ test that now shows the case, or what will once it is built.
      - The HBT thermal time constant (about 5 ns) and the supply ring are slow
        against two 10-cycle windows 0.4 ns apart.
      - medium
-     - Each drive level is held 25 ns, windows are compared 5 ns apart, and
-       the supply decoupling is damped by 3 ohm to a Q of 1.7. The settling
-       test rejects a synthetic 5 ns exponential.
+     - The large-signal drive is held 26 ns and each compress_low level
+       8 ns, windows are compared 5 ns apart, and the supply decoupling is
+       damped by 3 ohm to a Q of 1.7. The settling test rejects a synthetic
+       5 ns exponential. The model bench's levels are held 2.2 ns and
+       compared 1 ns apart. Its output at -3 dBm, interpolated between its
+       levels, lies within 0.01 dB of large_26g's at every corner, so the
+       short levels leave no thermal error that the rows could see.
      - ``tests/test_tone.py``, the large-signal and compression benches
    * - S1
      - No row held the 22 to 30 GHz band in the low range. The output stage's
@@ -106,8 +110,8 @@ Second cut
 
 The first circuit was then probed at the corners and at crossings of them,
 and the revised plan was read again by working cases through it. V1 to V6
-come from the probes and V7 to V11 from the reading. V8 and V10 belong to the
-model, which is not built yet.
+come from the probes and V7 to V11 from the reading. V8, V10 and V11 were
+closed with the model.
 
 .. list-table::
    :header-rows: 1
@@ -185,9 +189,12 @@ model, which is not built yet.
      - A circuit slip that moves the model's fit moves the transistors with
        it, so the agreement row cannot catch it.
      - high
-     - Belongs to the model, which is not built yet. The fault will be aimed
-       at a transistor row on a short testbench.
-     - not yet covered (pending fault_model)
+     - The input series inductors entered as 2.36 nH instead of 0.236 nH. One
+       fault entry is caught by the transistors' gain on sp_high, and a second
+       by the model's own gain from 22 to 30 GHz, a row of the project's own at
+       the specification's 10 dB. The slip leaves the agreement row met, as
+       this case predicts.
+     - [[fault]] entries input_inductor_gain and input_inductor_model_gain
    * - V9
      - The first planned layout fault coupled about 0.5 fF and moved no row.
      - medium
@@ -200,13 +207,19 @@ model, which is not built yet.
      - Levels 3 to 4 dB apart misplace the transistors' 1 dB point by up to
        0.7 dB on a Rapp curve.
      - medium
-     - Belongs to the model, which is not built yet.
-     - not yet covered (pending model)
+     - The model bench measures the transistors' 1 dB point at nine levels
+       1 dB apart about a centre placed from the small-signal gain, against
+       a reference 15 dB lower, by a monotone cubic. The fit takes only the
+       levels in between, below and above. On Rapp curves with p from 1 to 5
+       the measurement lands within 0.01 dB of the exact point.
+     - the model bench; tests/test_model.py
    * - V11
      - The planned runs added up to about 225 CPU-minutes, past the 30-minute
        aim.
      - medium
      - The -3 dBm SOA figures come from large_26g's post step, the kick,
-       loop and pin testbenches run in seconds, and every fault is aimed at a
-       short testbench.
+       loop and pin testbenches run in seconds, every transistor fault is
+       aimed at a short testbench, the model bench has one stepped run of 25
+       levels of 2.5 ns, timed at fast_hot before its time-out was set, and
+       compress_low holds each level 8 ns instead of 25 ns.
      - the CI run's time

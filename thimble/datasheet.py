@@ -36,7 +36,8 @@ LARGE_BENCHES = ("large_22g", "large_26g", "large_30g")
 COMPRESS_BENCH = "compress_low"
 BALANCE_BENCH = "output_balance"
 IDLE_BENCH = "idle"
-SOA_BENCHES = ("large_26g", "soa_overdrive")
+CENTRE_BENCH = "large_26g"
+SOA_BENCHES = (CENTRE_BENCH, "soa_overdrive")
 MODEL_BENCH = "model"
 TYPICAL = "tt"
 
@@ -547,12 +548,15 @@ WHERE = re.compile(r"(?P<corner>\w+)(?P<sample> sample \d+)?(?: temp=(?P<temp>-?
 SWEEP_POINTS = np.arange(20, 35) * GHZ
 SWEEP_TOLERANCE = 1e6
 
+# The balance bench holds the output network alone, so its rows see no extracted core.
+BENCH_SOURCES = {MODEL_BENCH: "model", BALANCE_BENCH: "output network schematic"}
+
 
 def rst_text(text):
     """Escape the characters that RST would read as markup."""
     text = re.sub(r"([\\|*`])", r"\\\1", text)
     text = re.sub(r"_(?=\W|$)", r"\\_", text)
-    # A cell of one punctuation mark (%) would read as a section adornment.
+    # Escape a lone punctuation mark (%), because RST reads it as a section adornment.
     return f"\\{text}" if re.fullmatch(r"[^\w\s\\]", text) else text
 
 
@@ -622,16 +626,19 @@ def split_row(path, number, line):
     return [cell.strip().replace(r"\|", "|") for cell in re.split(r"(?<!\\)\|", line[1:-1])]
 
 
+def figure_source(figure):
+    """Return what a figure judges: the model, or the circuit with the core extracted."""
+    return BENCH_SOURCES.get(figure.partition(".")[0], "extracted core")
+
+
 def row_source(config, about):
-    """Return what a spec row judges: the model, or the circuit with the core extracted."""
     figures = config.row_figures.get(about)
     if not figures:
         raise DatasheetError(f"{config.path} and its includes have no spec row about {about!r}")
-    sources = {"model" if figure.startswith(f"{MODEL_BENCH}.") else "extracted core"
-               for figure in figures}
+    sources = {figure_source(figure) for figure in figures}
     if len(sources) != 1:
-        raise DatasheetError(f"{config.path}: the rows about {about!r} take figures of both "
-                             "the model and the circuit")
+        raise DatasheetError(f"{config.path}: the rows about {about!r} judge "
+                             f"{' and '.join(sorted(sources))}")
     return sources.pop()
 
 
@@ -677,14 +684,14 @@ def corner_groups(run):
     large = {bench: config.post_options(bench, "large") for bench in (*LARGE_BENCHES,
                                                                       *SOA_BENCHES)}
     low = config.post_options(COMPRESS_BENCH, "compress")
-    typical = large[SOA_BENCHES[0]]
+    centre = large[CENTRE_BENCH]
 
     # The model's band points are at its own drive, so the benches beside them must match.
     drives = {large[bench].pavail_dbm for bench in LARGE_BENCHES}
     if drives != {DRIVE_DBM}:
         raise DatasheetError(f"the model's output power is at {DRIVE_DBM:g} dBm drive but "
                              f"{', '.join(LARGE_BENCHES)} drive at {sorted(drives)} dBm")
-    at = f"at {typical.pavail_dbm:g} dBm drive, {typical.freq / GHZ:g} GHz"
+    centre_at = f"{centre.freq / GHZ:g} GHz"
     model_at = f"{run.model(config.corners[0])['freq_hz'] / GHZ:g} GHz"
 
     def post(bench, name):
@@ -697,8 +704,7 @@ def corner_groups(run):
         return lambda corner: run.model_figure(corner, name)
 
     def model_error(bench):
-        key = f"pout_{bench.removeprefix('large_')}_dbm"
-        return lambda corner: (run.model_figure(corner, key)
+        return lambda corner: (run.model_figure(corner, model_pout(bench))
                                - run.printed(bench, corner, "pout_dbm"))
 
     supply = ("Supply current", [
@@ -707,19 +713,19 @@ def corner_groups(run):
         ("Low-range current as a share of high-range", "%",
          post(IDLE_BENCH, "current_ratio_pct")),
     ])
-    power = (f"Large signal, high range, {typical.pavail_dbm:g} dBm drive", [
-        (f"Output power at {typical.freq / GHZ:g} GHz", "dBm", post(SOA_BENCHES[0], "pout_dbm")),
-        (f"Gain at {typical.freq / GHZ:g} GHz", "dB", post(SOA_BENCHES[0], "gain_db")),
-        (f"PAE at {typical.freq / GHZ:g} GHz", "%", post(SOA_BENCHES[0], "pae_pct")),
-        (f"Supply power at {typical.freq / GHZ:g} GHz", "mW", post(SOA_BENCHES[0], "supply_mw")),
+    power = (f"Large signal, high range, {centre.pavail_dbm:g} dBm drive", [
+        (f"Output power at {centre_at}", "dBm", post(CENTRE_BENCH, "pout_dbm")),
+        (f"Gain at {centre_at}", "dB", post(CENTRE_BENCH, "gain_db")),
+        (f"PAE at {centre_at}", "%", post(CENTRE_BENCH, "pae_pct")),
+        (f"Supply power at {centre_at}", "mW", post(CENTRE_BENCH, "supply_mw")),
     ] + [(f"Output power at {large[bench].freq / GHZ:g} GHz", "dBm", post(bench, "pout_dbm"))
-         for bench in LARGE_BENCHES if bench != SOA_BENCHES[0]])
-    harmonics = (f"Second harmonic, high range, {at}", [
-        ("Output second harmonic", "dBc", post(SOA_BENCHES[0], "out_h2_dbc")),
+         for bench in LARGE_BENCHES if bench != CENTRE_BENCH])
+    harmonics = (f"Second harmonic, high range, {centre.pavail_dbm:g} dBm drive at {centre_at}", [
+        ("Output second harmonic", "dBc", post(CENTRE_BENCH, "out_h2_dbc")),
         ("Collectors' common-mode second harmonic (amplitude)", "V",
-         post(SOA_BENCHES[0], "col_h2_cm_v")),
+         post(CENTRE_BENCH, "col_h2_cm_v")),
     ])
-    soa = ("Safe operating area, high range, worst HBT and the device that sets it", [
+    soa = (f"Safe operating area at {centre_at}, high range, worst HBT and its device", [
         row for bench in SOA_BENCHES for row in (
             (f"Peak Vcb at {large[bench].pavail_dbm:+g} dBm drive", "V",
              device(bench, "vcb_max_v")),
@@ -751,7 +757,7 @@ def corner_groups(run):
     band = (f"Model against the transistors at {DRIVE_DBM:g} dBm drive, high range", [
         row for bench in LARGE_BENCHES for row in (
             (f"Output power at {large[bench].freq / GHZ:g} GHz, model", "dBm",
-             model(f"pout_{bench.removeprefix('large_')}_dbm")),
+             model(model_pout(bench))),
             (f"Output power at {large[bench].freq / GHZ:g} GHz, transistors", "dBm",
              post(bench, "pout_dbm")),
             (f"Model minus transistors at {large[bench].freq / GHZ:g} GHz", "dB",
@@ -763,6 +769,11 @@ def corner_groups(run):
     ])
 
     return [supply, power, harmonics, soa, low_range, wiener, band, balance]
+
+
+def model_pout(bench):
+    """Return the model figure beside a large-signal bench (pout_22g_dbm for large_22g)."""
+    return f"pout_{bench.removeprefix('large_')}_dbm"
 
 
 def device_name(instance):
@@ -815,10 +826,7 @@ def write_tables(run, run_name, path):
     # build every table before the file is opened, so a failure leaves no half file
     verdict_text = f", verdict {verdict}" if verdict else ""
     lines = [f".. Generated by make datasheet (thimble/datasheet.py) from the sign-off run folder "
-             f"{run_name}{verdict_text}. Do not edit by hand.", "",
-             f"These tables were read from the ``signoff run`` folder {rst_text(run_name)} of "
-             f"{date}{' (verdict ' + rst_text(verdict) + ')' if verdict else ''} by "
-             "``make datasheet``.", "",
+             f"{run_name} of {date}{verdict_text}. Do not edit by hand.", "",
              ".. rubric:: Specification rows", ""]
     lines += list_table("", rows_table(run))
     lines += [".. rubric:: Figures at each corner, at its own temperature", ""]

@@ -44,64 +44,39 @@ Transformers for Broadband K/Ka Power Amplifiers in Bulk CMOS, section 3.3).
 
 ## Results
 
-The figures below are the worst of every corner (tt, slow_cold, fast_hot),
-every temperature a row names and every mismatch sample. They come from
-`bash .ci/run` in a clean clone on 2026-12-22, which runs
-`signoff run signoff/thimble.toml` (its `spec/table.md`). The core is drawn
-and every row runs on its extracted netlist (Magic, capacitance only), with
-the other blocks as schematics, so the source is "extracted core". The
-model is not built yet. The rows after the locked ones are the project's
-own (doc/design_review.rst), and those marked stretch gate nothing.
+Every binding row of the specification is met at every corner (tt,
+slow_cold, fast_hot), at every temperature a row names and at every mismatch
+sample, with the core drawn and extracted. The figures below are the worst
+of each row from `bash .ci/run` in a clean clone with an empty `HOME` on
+2026-12-22, whose two sign-off runs both end in SIGNOFF PASS. The
+datasheet, doc/datasheet.rst, lists every row and figure with its corner and
+source, and its tables and plots are generated from that run by
+`make datasheet`.
 
-| Row | Limit | Worst | Where | Source |
-|---|---|---|---|---|
-| Small-signal gain, 22 to 30 GHz, high range | at least 10 dB | 15.9 dB | slow_cold temp=85 | extracted core |
-| Input return loss, 22 to 30 GHz, high range | at most -7 dB | -9.8 dB | slow_cold temp=-20 | extracted core |
-| Rollett K, 1 to 60 GHz, high range | at least 1 | 23.3 | slow_cold temp=85 | extracted core |
-| Rollett \|delta\|, 1 to 60 GHz, high range | at most 1 | 0.65 | fast_hot temp=-20 | extracted core |
-| Small-signal gain at 26 GHz, low range | at least 8 dB | 13.0 dB | slow_cold temp=85 | extracted core |
-| Input return loss, 22 to 30 GHz, low range | at most -7 dB | -9.8 dB | slow_cold temp=-20 | extracted core |
-| Rollett K, 1 to 60 GHz, low range | at least 1 | 45.9 | slow_cold temp=27 | extracted core |
-| Rollett \|delta\|, 1 to 60 GHz, low range | at most 1 | 0.65 | fast_hot temp=-20 | extracted core |
-| Output power at -3 dBm drive, 22 GHz, high range | at least 5 dBm | 11.4 dBm | slow_cold | extracted core |
-| Output power at -3 dBm drive, 26 GHz, high range (main function at every corner) | at least 5 dBm | 10.9 dBm | slow_cold | extracted core |
-| Output power at -3 dBm drive, 30 GHz, high range | at least 5 dBm | 10.3 dBm | slow_cold | extracted core |
-| PAE at -3 dBm drive, 26 GHz, high range | at least 6 % | 20.5 % | slow_cold | extracted core |
-| Supply power, the larger of idle and -3 dBm drive at 26 GHz, high range | at most 75 mW | 59.7 mW | tt | extracted core |
-| Whole circuit at the typical corner: output power at -3 dBm drive, 26 GHz | at least 5 dBm | 11.7 dBm | tt | extracted core |
-| Low-range supply current as a share of high-range | at most 40 % | 36.8 % | fast_hot | extracted core |
-| Output 1 dB compression point at 26 GHz, low range | at least -4 dBm | 7.1 dBm | slow_cold | extracted core |
-| Output peak with no drive, after the supply ramp and each range change | at most 5 mV | 3.8e-07 mV | fast_hot | extracted core |
-| Model OP1dB against the transistors at 26 GHz, high range | at most 0.5 dB | not built | - | model |
-| Small-signal gain, 22 to 30 GHz, high range, mismatch | at least 10 dB | 19.0 dB | tt sample 8 | extracted core |
-| Low-range supply current share, mismatch | at most 40 % | 36.9 % | tt sample 1 | extracted core |
-| Output power at -3 dBm drive, 26 GHz, high range, mismatch | at least 5 dBm | 11.7 dBm | tt sample 1 | extracted core |
-| Output power at -3 dBm drive, 26 GHz, high range (stretch) | at least 7 dBm | 10.9 dBm | slow_cold | extracted core |
-| 64-QAM 4 GBd EVM at 4 dB below OP1dB, from the model (stretch) | at most -25 dB | not built | - | model |
-| Small-signal gain, 22 to 30 GHz, low range | at least 8 dB | 9.5 dB | slow_cold temp=85 | extracted core |
-| Common-mode ring-down 2 ns after a kick, high range | at least 40 dB | 81.6 dB | fast_hot | extracted core |
-| Common-mode ring-down 2 ns after a kick, low range | at least 40 dB | 85.0 dB | slow_cold | extracted core |
-| Phase margin of the vcas regulator loop | at least 45 deg | 92.4 deg | fast_hot | extracted core |
-| Supply current with range open, against range driven low | at most 5 % | 1.7e-10 % | slow_cold | extracted core |
-| Supply current with iref open | at most 10 uA | 0.057 uA | fast_hot | extracted core |
-| Peak Vcb of every HBT, -3 dBm drive | at most 3.8 V | 1.84 V | fast_hot | extracted core |
-| Peak reverse Veb of every HBT, -3 dBm drive | at most 1.0 V | -0.52 V (never reversed) | fast_hot | extracted core |
-| Average collector current per emitter unit, -3 dBm drive | at most 3.5 mA | 1.05 mA | fast_hot | extracted core |
-| Peak Vcb of every HBT, +3 dBm drive | at most 3.8 V | 1.90 V | fast_hot | extracted core |
-| Peak reverse Veb of every HBT, +3 dBm drive | at most 1.0 V | -0.28 V (never reversed) | fast_hot | extracted core |
-| Average collector current per emitter unit, +3 dBm drive | at most 3.5 mA | 1.17 mA | fast_hot | extracted core |
-| Move of vcas under +3 dBm drive | at most 20 mV | 8.4 mV | slow_cold | extracted core |
-| Gain ripple, 22 to 30 GHz, high range (stretch, missed) | at most 3 dB | 3.3 dB | tt | extracted core |
-| Output power at -3 dBm drive, 22 GHz, design target (stretch) | at least 7 dBm | 11.4 dBm | slow_cold | extracted core |
-| Output power at -3 dBm drive, 30 GHz, design target (stretch) | at least 7 dBm | 10.3 dBm | slow_cold | extracted core |
-| Supply power at -3 dBm drive, design target (stretch) | at most 67.5 mW | 59.7 mW | tt | extracted core |
+| Row | Limit | Worst | Source |
+|---|---|---|---|
+| Small-signal gain, 22 to 30 GHz, high range | at least 10 dB | 15.9 dB | extracted core |
+| Output power at -3 dBm drive, 22, 26 and 30 GHz | at least 5 dBm | 10.3 dBm (30 GHz) | extracted core |
+| PAE at -3 dBm drive, 26 GHz | at least 6 % | 20.5 % | extracted core |
+| Input return loss, 22 to 30 GHz, both ranges | at most -7 dB | -9.76 dB | extracted core |
+| Rollett K and \|delta\|, 1 to 60 GHz, both ranges | above 1, below 1 | 23.3, 0.649 | extracted core |
+| Low-range supply current share | at most 40 % | 36.8 % | extracted core |
+| Low-range gain and OP1dB at 26 GHz | at least 8 dB, -4 dBm | 13.0 dB, 7.04 dBm | extracted core |
+| Supply power at tt | at most 75 mW | 59.7 mW | extracted core |
+| Model OP1dB against the transistors | at most 0.5 dB | 0.13 dB | model |
+| 64-QAM 4 GBd EVM at 4 dB below OP1dB (stretch) | at most -25 dB | -25.3 dB | model |
+| Output power at -3 dBm, 26 GHz (stretch) | at least 7 dBm | 10.9 dBm | extracted core |
 
-The SOA limits are the minimums of the SG13G2 Process Specification, section
-3.1. `signoff run signoff/core.toml` judges the drawn core on its own: zero
-DRC errors in the kit's deck, an LVS match, and the output power at 26 GHz
-on the extracted core at every corner (10.9 dBm at slow_cold at worst). The
-crossings of process, passives, supply and temperature are in
-doc/crossings.rst, and the layout in doc/layout.rst.
+"Extracted core" means the drawn core extracted by Magic (capacitance
+only) with the other four blocks as schematics, and "model" the Wiener
+model of doc/model.rst, fitted at each corner from the same run. The
+project's own rows (SOA, ring-down, regulator loop, open pins, model gain)
+are met too. One design target of the project's own stays missed and
+printed: the gain ripple from 22 to 30 GHz at tt is 3.3 dB against 3 dB,
+after three recorded attempts (doc/failures.rst). The SOA limits are the
+minimums of the SG13G2 Process Specification, section 3.1. The crossings of
+process, passives, supply and temperature are in doc/crossings.rst, and the
+layout in doc/layout.rst.
 
 ## No logic
 
