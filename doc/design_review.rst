@@ -207,7 +207,7 @@ closed with the model.
      - Levels 3 to 4 dB apart misplace the transistors' 1 dB point by up to
        0.7 dB on a Rapp curve.
      - medium
-     - The model bench measures the transistors' 1 dB point at nine levels
+     - The model bench measures the transistors' 1 dB point at seven levels
        1 dB apart about a centre placed from the small-signal gain, against
        a reference 15 dB lower, by a monotone cubic. The fit takes only the
        levels in between, below and above. On Rapp curves with p from 1 to 5
@@ -219,7 +219,7 @@ closed with the model.
      - medium
      - The -3 dBm SOA figures come from large_26g's post step, the kick,
        loop and pin testbenches run in seconds, every transistor fault is
-       aimed at a short testbench, the model bench has one stepped run of 25
+       aimed at a short testbench, the model bench has one stepped run of 19
        levels of 2.5 ns, timed at fast_hot before its time-out was set, and
        compress_low holds each level 8 ns instead of 25 ns.
      - the CI run's time

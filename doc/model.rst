@@ -51,7 +51,7 @@ Deck                          What it gives
                               range
 ``benches/model_noise.spice`` output noise density at 26 GHz, high range,
                               inputs in 50 ohm a side, noiseless load
-``benches/model_step.spice``  a stepped drive at 26 GHz, high range, 25
+``benches/model_step.spice``  a stepped drive at 26 GHz, high range, 19
                               levels of 2.5 ns each (0.3 ns ramp)
 ============================  ==============================================
 
@@ -64,11 +64,10 @@ corner lies within 1 dB of it. Each level has one of three roles:
 Role         Levels from the centre        Use
 ===========  ============================  ====================================
 reference    -15 dB                        the transistors' reference gain
-measure      -4 to +4 dB in 1 dB steps     the transistors' 1 dB point
+measure      -3 to +3 dB in 1 dB steps     the transistors' 1 dB point
 fit          -9, -6 dB, the half-dB        the Rapp and Saleh fits
-             levels from -3.5 to +3.5 dB,
-             and +5 to +13 dB in 2 dB
-             steps
+             levels from -2.5 to +2.5 dB,
+             and +5, +8 and +11 dB
 ===========  ============================  ====================================
 
 The transistors' 1 dB point is interpolated by a monotone cubic through the
@@ -89,7 +88,12 @@ One stepped run was timed at fast_hot on the extracted core before the
 bench's ``minutes`` was set: ``signoff sim signoff/thimble.toml model
 --corner tt,fast_hot,slow_cold`` of 2026-12-22 took 4.5 minutes for the
 stepped deck at fast_hot and 6 minutes at tt and slow_cold, with six
-ngspice runs on the eight cores. The bench's time-out is 20 minutes.
+ngspice runs on the eight cores. The bench's time-out is 20 minutes. That
+first bench stepped 25 levels, and under the planted input-inductor fault
+its runs took 8 minutes in the CI run of 2026-12-22, the last step of that
+run. The levels were then cut to the 19 of the table, and the same
+``signoff sim`` took 4.4 to 5.3 minutes at the three corners, with and
+without the fault, while another sign-off run shared the cores.
 
 Noise
 -----

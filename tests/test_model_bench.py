@@ -23,7 +23,7 @@ def test_schedule_places_its_levels_about_the_centre():
     assert roles.count("reference") == 1
     assert pin[roles.index("reference")] == -28.0
     measured = pin[[r == "measure" for r in roles]]
-    assert measured.tolist() == [float(p) for p in range(-17, -8)]
+    assert measured.tolist() == [float(p) for p in range(-16, -9)]
     fitted = pin[[r == "fit" for r in roles]]
     assert not set(fitted) & set(measured)
     assert fitted.max() > measured.max() and fitted.min() < measured.min()

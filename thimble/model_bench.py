@@ -23,15 +23,15 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # Stepped drive at 26 GHz, in dB of available power from the centre level,
 # which lies near the input 1 dB point. The measured levels are 1 dB apart,
-# and the fit takes the levels between them, two below and five above.
+# and the fit takes the levels between them, two below and three above.
 FREQ = 26e9
 START = 1e-9
 RAMP = 0.3e-9
 HOLD = 2.2e-9
 OP1DB_GUESS_DBM = 9.5
 REFERENCE_DB = -15.0
-MEASURE_DB = tuple(float(d) for d in range(-4, 5))
-FIT_DB = (-9.0, -6.0, *(d + 0.5 for d in range(-4, 4)), 5.0, 7.0, 9.0, 11.0, 13.0)
+MEASURE_DB = tuple(float(d) for d in range(-3, 4))
+FIT_DB = (-9.0, -6.0, *(d + 0.5 for d in range(-3, 3)), 5.0, 8.0, 11.0)
 
 # settling of each level
 SETTLE_GAP = 1e-9
