@@ -85,7 +85,8 @@ test that now shows the case, or what will once it is built.
        damped by 3 ohm to a Q of 1.7. The settling test rejects a synthetic
        5 ns exponential. The model bench's levels are held 2.2 ns and
        compared 1 ns apart. Its output at -3 dBm, interpolated between its
-       levels, lies within 0.01 dB of large_26g's at every corner, so the
+       levels, lies within 0.01 dB of large_26g's at every corner in the CI
+       run of 2026-12-22, so the
        short levels leave no thermal error that the rows could see.
      - ``tests/test_tone.py``, the large-signal and compression benches
    * - S1

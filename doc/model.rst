@@ -102,11 +102,13 @@ ngspice's devices are silent in a transient, so the noise floor is an
 estimate from ``.noise`` and is printed as ``noise_dbm_hz``, the density that
 the amplifier delivers into a noiseless 50 ohm load at 26 GHz, with its
 inputs terminated in 50 ohm at the corner's temperature. Before the bench
-was written, a deck of one kit rsil (4 x 27.4 um) and one rppd (1 x 14.4 um)
-in ``.noise`` at 26 GHz was checked to give ``4kT Re(Z)``: 49.9 ohm of
-thermal noise for the rsil, and 2.6 kohm for the rppd, whose real part at
-26 GHz is lowered by its capacitance to the substrate. The kit's resistors
-therefore make thermal noise in ``.noise``.
+was written, a deck of one kit rsil (4 x 27.4 um) and one rppd (1 x 14.4 um),
+each fed through 1 Gohm, was run in ``.noise`` at 26 GHz (ngspice 45,
+2026-12-22) and compared with ``4kT Re(Z)``. It gave 49.9 ohm of
+thermal noise for the rsil, and 2.62 kohm for the rppd, which is exactly the
+real part of its impedance at 26 GHz in ``.ac`` (3.77 kohm at DC, shunted by
+the kit model's capacitance to the substrate). The kit's resistors therefore
+make thermal noise in ``.noise``.
 
 EVM
 ---
@@ -151,5 +153,7 @@ as 2.36 nH instead of 0.236 nH. Its first entry is caught by the
 transistors' ``gain`` row on the short ``sp_high`` bench. Its second entry
 is caught by ``model_gain``, the model's own gain from 22 to 30 GHz in
 0.25 GHz steps, which must be at least 10 dB, as the specification asks of
-the gain. The slip moves the model's gain from about 20 dB to below
-10 dB at slow_cold.
+the gain. In the CI run of 2026-12-22 the slip moved the model's least
+gain from 19.9 to 8.7 dB at slow_cold and from 20.4 to 9.8 dB at tt, and its
+EVM from -25.6 to -21.0 dB at slow_cold. The agreement row stayed met
+(0.08 dB at worst), as expected.

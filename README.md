@@ -63,8 +63,8 @@ source, and its tables and plots are generated from that run by
 | Low-range supply current share | at most 40 % | 36.8 % | extracted core |
 | Low-range gain and OP1dB at 26 GHz | at least 8 dB, -4 dBm | 13.0 dB, 7.04 dBm | extracted core |
 | Supply power at tt | at most 75 mW | 59.7 mW | extracted core |
-| Model OP1dB against the transistors | at most 0.5 dB | 0.13 dB | model |
-| 64-QAM 4 GBd EVM at 4 dB below OP1dB (stretch) | at most -25 dB | -25.3 dB | model |
+| Model OP1dB against the transistors | at most 0.5 dB | 0.04 dB | model |
+| 64-QAM 4 GBd EVM at 4 dB below OP1dB (stretch) | at most -25 dB | -25.4 dB | model |
 | Output power at -3 dBm, 26 GHz (stretch) | at least 7 dBm | 10.9 dBm | extracted core |
 
 "Extracted core" means the drawn core extracted by Magic (capacitance
