@@ -188,3 +188,8 @@ Limitations
   gain, and its OP1dB is the same at every frequency.
 - The gain ripple from 22 to 30 GHz at tt is above its 3 dB design target,
   after three recorded attempts (doc/failures.rst).
+- The driver's supply filter resistor (rsil, 2 um wide, 13 ohm) carries
+  7.4 mA at tt (``.op`` of the sp_high deck of the CI run). ngspice's
+  resistor model warns that this passes its default current density, which
+  the kit's model card does not set. No current rating of rsil was read for
+  this datasheet, so the resistor's width is not checked against one.

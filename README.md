@@ -122,3 +122,22 @@ that everything that failed stands in `signoff/pending`, with its reason.
 | `tests/` | unit tests, their decks (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `signoff/` | the sign-off configurations (`thimble.toml`, and `core.toml` for the drawn core), the locked limits, the pending list and the crossings configuration |
 | `doc/` | design notes, the design review and the design failures |
+
+## Release
+
+`signoff run --release` was run on both configurations in the project's
+checkout on 2026-12-22, at commit eeb4052, whose circuits, benches and
+model are those of the CI run above.
+
+| Configuration | Verdict | What it judged |
+|---|---|---|
+| `signoff/core.toml` | SIGNOFF PASS | the locked copies, DRC (zero errors), LVS (match), extraction, and the whole circuit's output power at 26 GHz on the extracted core at every corner |
+| `signoff/thimble.toml` | SIGNOFF PASS | the locked copies, 35 of 35 rows at every corner, temperature and mismatch sample, and all four planted faults caught |
+
+Both pass because every binding row is met with the core extracted and
+nothing of the specification's stands in `signoff/pending`. The one line
+left there, `ripple_target`, is a design target of the project's own, which
+the release does not judge: the gain ripple from 22 to 30 GHz at tt is
+3.3 dB against 3 dB after three recorded attempts, and it stays printed as
+the stretch row `gain_ripple`. Liberty, timing arcs and logic are not
+applicable, because thimble is an RF amplifier with no logic.
