@@ -174,3 +174,16 @@ tt, slow_cold and fast_hot (2026-12-22).
 The planted interstage fault no longer applied after the coupling
 capacitors were resized, and its patch was written again against the new
 sizes (1.68 um drawn where 16.8 um was meant).
+
+Model fault run too slow
+------------------------
+
+The first model bench stepped 25 levels of 2.5 ns, up to 13 dB above its
+centre level. In the CI run of 2026-12-22 the whole circuit's sign-off took
+27.5 minutes, and its last step, the input-inductor fault's rerun of the
+model bench at the three corners, took 8 minutes on its own: under the slip
+the centre level moves up by 10 dB, and the top levels drive the output
+stage hard. The bench now steps 19 levels, seven measured and nine fitted
+plus the reference, with the top level 11 dB above the centre. The next CI
+run took 24.5 minutes, its fault step 6.8 minutes, and the model's
+agreement improved from 0.13 to 0.04 dB at worst.
