@@ -179,8 +179,8 @@ Model fault run too slow
 ------------------------
 
 The first model bench stepped 25 levels of 2.5 ns, up to 13 dB above its
-centre level. In the CI run of 2026-12-22 the whole circuit's sign-off took
-27.5 minutes, and its last step, the input-inductor fault's rerun of the
+centre level. The CI run of 2026-12-22 took 27.5 minutes, and the last
+step of the whole circuit's sign-off, the input-inductor fault's rerun of the
 model bench at the three corners, took 8 minutes on its own: under the slip
 the centre level moves up by 10 dB, and the top levels drive the output
 stage hard. The bench now steps 19 levels, seven measured and eleven fitted
