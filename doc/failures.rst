@@ -181,9 +181,8 @@ Model fault run too slow
 The first model bench stepped 25 levels of 2.5 ns, up to 13 dB above its
 centre level. The CI run of 2026-12-22 took 27.5 minutes, and the last
 step of the whole circuit's sign-off, the input-inductor fault's rerun of the
-model bench at the three corners, took 8 minutes on its own: under the slip
-the centre level moves up by 10 dB, and the top levels drive the output
-stage hard. The bench now steps 19 levels, seven measured and eleven fitted
+model bench at the three corners, took 8 minutes on its own. Under the slip
+the centre level moves up by 9 dB, so the top level is +9 dBm of drive. The bench now steps 19 levels, seven measured and eleven fitted
 plus the reference, with the top level 11 dB above the centre. The next CI
 run took 24.5 minutes, its fault step 6.8 minutes, and the model's
 agreement improved from 0.13 to 0.04 dB at worst.
