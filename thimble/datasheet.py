@@ -9,7 +9,7 @@ import shlex
 import sys
 import tomllib
 from dataclasses import dataclass
-from functools import cached_property
+from functools import cached_property, partial
 from pathlib import Path
 
 import matplotlib
@@ -362,18 +362,6 @@ def plot_small_signal(run, path, what):
     return f"{len(run.small_signal)} sp runs"
 
 
-def plot_gain(run, path):
-    return plot_small_signal(run, path, "gain")
-
-
-def plot_s11(run, path):
-    return plot_small_signal(run, path, "s11")
-
-
-def plot_k(run, path):
-    return plot_small_signal(run, path, "k")
-
-
 # large-signal plots
 
 def low_range_drive(run, corner):
@@ -475,14 +463,6 @@ def plot_am(run, path, what):
     return f"{len(config.corners)} model runs"
 
 
-def plot_am_am(run, path):
-    return plot_am(run, path, "am_am")
-
-
-def plot_am_pm(run, path):
-    return plot_am(run, path, "am_pm")
-
-
 def plot_constellation(run, path):
     corner = run.config.corner(TYPICAL)
     evm = run.model(corner)["evm"]
@@ -528,13 +508,13 @@ def plot_balance(run, path):
 
 
 PLOTS = {
-    "gain.png": plot_gain,
-    "s11.png": plot_s11,
-    "k.png": plot_k,
+    "gain.png": partial(plot_small_signal, what="gain"),
+    "s11.png": partial(plot_small_signal, what="s11"),
+    "k.png": partial(plot_small_signal, what="k"),
     "drive_26g.png": plot_drive,
     "pout_band.png": plot_pout_band,
-    "am_am.png": plot_am_am,
-    "am_pm.png": plot_am_pm,
+    "am_am.png": partial(plot_am, what="am_am"),
+    "am_pm.png": partial(plot_am, what="am_pm"),
     "constellation.png": plot_constellation,
     "balance.png": plot_balance,
 }
@@ -841,12 +821,18 @@ def write_tables(run, run_name, path):
     return count
 
 
-def parser():
-    top = argparse.ArgumentParser(prog=PROG, description="Draw the datasheet plots of a "
-                                  "sign-off run folder.")
+def run_parser(prog, description, out_help):
+    """Return a parser with the run folder, output folder and configuration options."""
+    top = argparse.ArgumentParser(prog=prog, description=description)
     top.add_argument("--run", required=True, help="folder that signoff run leaves")
-    top.add_argument("--out", required=True, help="folder for the PNG files")
+    top.add_argument("--out", required=True, help=out_help)
     top.add_argument("--config", default=CONFIG, help=f"sign-off configuration ({CONFIG})")
+    return top
+
+
+def parser():
+    top = run_parser(PROG, "Draw the datasheet plots of a sign-off run folder.",
+                     "folder for the PNG files")
     top.add_argument("--tables", help="RST file for the tables, written after the plots")
     return top
 

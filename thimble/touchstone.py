@@ -1,6 +1,5 @@
 """Touchstone files of the sp benches."""
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -8,7 +7,7 @@ import numpy as np
 import skrf
 
 from thimble import MeasurementError
-from thimble.datasheet import CONFIG, SP_BENCHES, Config, DatasheetError, Run
+from thimble.datasheet import SP_BENCHES, Config, DatasheetError, Run, run_parser
 from thimble.raw import read_raw
 from thimble.sparams import Z0, differential_two_port, s_matrix
 
@@ -49,12 +48,8 @@ def write_corner(run, corner, out):
 
 
 def parser():
-    top = argparse.ArgumentParser(prog=PROG, description="Write Touchstone files of the "
-                                  "sp benches in a sign-off run folder.")
-    top.add_argument("--run", required=True, help="folder that signoff run leaves")
-    top.add_argument("--out", required=True, help="folder for the Touchstone files")
-    top.add_argument("--config", default=CONFIG, help=f"sign-off configuration ({CONFIG})")
-    return top
+    return run_parser(PROG, "Write Touchstone files of the sp benches in a sign-off run folder.",
+                      "folder for the Touchstone files")
 
 
 def main(argv=None):
