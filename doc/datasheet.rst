@@ -7,9 +7,11 @@ cascode output stage, and a Guanella transmission-line balun turns the
 collectors' 200 ohm differential load into a single-ended 50 ohm output.
 You feed it a differential signal from a 100 ohm source, a 50 uA bias
 reference and a static range level, and it runs from one 1.6 V supply. In
-the high range it delivers about 11 dBm into 50 ohm at -3 dBm of drive. The
-low range cuts the supply current to about 37% for short-range use and keeps
-the match, the band and unconditional stability.
+the high range it delivers 10.3 to 12.4 dBm into 50 ohm at -3 dBm of drive
+from 22 to 30 GHz. The low range cuts the supply current to about 37% for
+short-range use and keeps the match, the band and unconditional stability.
+These figures, like every other here, come from the CI run named under
+"Where the figures come from".
 
 The IP holds no logic. The range pin is a static level that the bias block's
 switches take directly, and nothing in the IP holds state or has a clock.
