@@ -8,7 +8,8 @@ import pytest
 
 from thimble import MeasurementError
 from thimble.soa import (THIMBLE_CASCODES, THIMBLE_HBTS, Hbt, harmonic_figures,
-                         hold_figures, kit_current, parse_hbt, soa_figures)
+                         hold_figures, kit_current, parse_hbt, soa_figures,
+                         units_from_netlist)
 
 F = 26e9
 W = 2 * np.pi * F
@@ -142,7 +143,7 @@ def test_collector_and_output_second_harmonics():
     t = uneven_time(3e-9, 1e-12)
     data = waves(t, cp=lambda t: 1.5 + np.sin(W * t) + 0.4 * np.cos(2 * W * t + 0.3),
                  cn=lambda t: 1.5 - np.sin(W * t) + 0.6 * np.cos(2 * W * t + 0.3),
-                 out=lambda t: np.sin(W * t) + 0.1 * np.sin(2 * W * t),
+                 out=lambda t: np.sin(W * t) + 0.1 * np.sin(2 * W * t) + 0.2 * np.cos(3 * W * t),
                  ret=lambda t: 0.2 * np.sin(W * t))
     got = harmonic_figures(data, F, 3e-9, ("cp", "cn"), ("out", "ret"))
     assert got["col_h1_p_v"] == pytest.approx(1.0, rel=1e-3)
@@ -151,6 +152,7 @@ def test_collector_and_output_second_harmonics():
     assert got["col_h2_n_v"] == pytest.approx(0.6, rel=1e-3)
     assert got["col_h2_cm_v"] == pytest.approx(0.5, rel=1e-3)
     assert got["out_h2_dbc"] == pytest.approx(20 * np.log10(0.1 / 0.8), abs=0.01)
+    assert got["out_h3_dbc"] == pytest.approx(20 * np.log10(0.2 / 0.8), abs=0.01)
 
 
 def test_differential_second_harmonic_is_not_common_mode():
@@ -190,11 +192,10 @@ def test_hold_needs_idle_before_the_drive():
 # device table
 
 def test_thimble_table():
-    units = {h.instance: h.units for h in THIMBLE_HBTS}
-    assert units == {
-        "xdut.xcore.xq1": 4, "xdut.xcore.xq2": 4, "xdut.xcore.xq3": 1,
-        **dict.fromkeys([f"xdut.xcore.xq{k}" for k in range(4, 12)], 8),
-        "xdut.xcore.xq12": 1, "xdut.xbias.xq1": 1}
+    assert [h.units for h in THIMBLE_HBTS] == [None] * 13
+    assert len({h.instance for h in THIMBLE_HBTS}) == 13
+    with pytest.raises(MeasurementError, match="Nx of xdut.xcore.xq1 is not known"):
+        soa_figures({"time": np.zeros(3)}, THIMBLE_HBTS[:1], F, 3e-9)
     cascode = THIMBLE_HBTS[7]
     assert cascode.label == "core_q8"
     assert cascode.names() == ["v(xdut.cp)", "v(xdut.vcas)", "v(xdut.xcore.mp)",
@@ -207,6 +208,26 @@ def test_thimble_table():
         below, above = by_name[f"xdut.xcore.xq{unit}"], by_name[f"xdut.xcore.xq{cascode}"]
         assert above.emitter == below.collector
     assert len({by_name[f"xdut.xcore.xq{k}"].collector for k in range(4, 8)}) == 4
+
+
+# Nx from the netlist
+
+NETLIST = "tests/cases/netlist/soa_run.sp"
+LISTED = [Hbt("xdut.xq1", "c1", "b", "0"), Hbt("xdut.xbias.xq2", "c2", "b", "0")]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_units_come_from_the_netlist(order):
+    got = units_from_netlist(LISTED[::order], NETLIST, under="xdut")
+    assert {h.instance: h.units for h in got} == {"xdut.xq1": 8, "xdut.xbias.xq2": 4}
+
+
+def test_shorted_dummy_need_not_be_listed_but_a_device_must():
+    full = [Hbt(h.instance.replace("xdut", "xfull"), "c", "b", "0") for h in LISTED]
+    with pytest.raises(MeasurementError, match="xfull.xq3, which the HBT list lacks"):
+        units_from_netlist(full, NETLIST, under="xfull")
+    with pytest.raises(MeasurementError, match="no npn13G2 xdut.xq9"):
+        units_from_netlist([*LISTED, Hbt("xdut.xq9", "c", "b", "0")], NETLIST, under="xdut")
 
 
 @pytest.mark.parametrize("text", ["xq1=c,b,e", "xq1=c,b,e,two", "xq1=c,b,e,0", "=c,b,e,1",
@@ -273,6 +294,7 @@ def test_command_on_the_known_deck(raw, devices):
     assert got["col_h2_cm_v"][0] == pytest.approx(0.5, rel=2e-3)
     assert got["col_h2_n_v"][0] == pytest.approx(0.6, rel=2e-3)
     assert got["out_h2_dbc"][0] == pytest.approx(20 * np.log10(0.1 / 0.8), abs=0.02)
+    assert got["out_h3_dbc"][0] == pytest.approx(20 * np.log10(0.05 / 0.8), abs=0.02)
     assert got["vcas_shift_mv"][0] == pytest.approx(5.0, abs=0.05)
     assert got["vcas_idle_v"][0] == pytest.approx(1.2, abs=1e-4)
     assert got["cascode_base_ua"][0] == pytest.approx(3500, rel=1e-6)
@@ -286,8 +308,12 @@ def test_command_drifting_hold_fails(raw):
     failed(soa(raw, *DEVICES, "--hold-node", "vcas2", "--drive-start", 1e-9), "not settled")
 
 
-def test_command_thimble_table_on_a_foreign_raw_fails(raw):
-    failed(soa(raw, "--hbts", "thimble"), "no vector v(xdut.dp)")
+def test_command_thimble_table_needs_a_netlist(raw):
+    failed(soa(raw, "--hbts", "thimble"), "needs --netlist")
+
+
+def test_command_thimble_table_on_a_foreign_netlist_fails(raw):
+    failed(soa(raw, "--hbts", "thimble", "--netlist", NETLIST), "has no npn13G2 xdut.xbias.xq1")
 
 
 @pytest.mark.parametrize("extra, words", [

@@ -11,7 +11,7 @@ from thimble.figures import (Load, Supply, compress_figures, idle_figures,
 from thimble.power import SENSE_FLOWS, SENSE_INTO_LOAD
 from thimble.stability import (kick_figures, loop_figures, no_iref_figures,
                                range_open_figures)
-from thimble.soa import HBT_TABLES, parse_hbt, soa_bench_figures
+from thimble.soa import HBT_TABLES, parse_hbt, soa_bench_figures, units_from_netlist
 from thimble.sparams import balance_figures
 
 PROG = "thimble.post"
@@ -113,6 +113,8 @@ def parser():
     devices.add_argument("--hbts", choices=sorted(HBT_TABLES), help="a built-in HBT table")
     devices.add_argument("--hbt", action="append", metavar="INSTANCE=C,B,E,NX",
                          help="one npn13G2 instance; repeat for each")
+    soa.add_argument("--netlist", help="the run's netlist, which gives Nx of each device of "
+                     "--hbts")
     soa.add_argument("--each", action="store_true", help="also print each device's figures")
     soa.add_argument("--collectors", type=node_pair, metavar="PLUS,MINUS",
                      help="collector nodes for the second harmonic")
@@ -189,7 +191,12 @@ def measure(args):
         return idle_figures(args.raw, args.supply_source, args.phase_ends, args.ranges,
                             args.window, Load(args.load_plus, args.load_minus))
     if args.kind == "soa":
-        hbts = HBT_TABLES[args.hbts] if args.hbts else [parse_hbt(h) for h in args.hbt]
+        if args.hbts:
+            if not args.netlist:
+                raise MeasurementError("--hbts needs --netlist, which gives each device's Nx")
+            hbts = units_from_netlist(HBT_TABLES[args.hbts], args.netlist)
+        else:
+            hbts = [parse_hbt(h) for h in args.hbt]
         return soa_bench_figures(args.raw, args.freq, args.end, hbts, args.each,
                                  args.collectors, args.output, args.hold_node,
                                  args.drive_start, args.cascodes)

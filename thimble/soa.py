@@ -1,11 +1,12 @@
 """HBT safe operating area and collector harmonics."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
 from thimble import MeasurementError
 from thimble.figures import node_vector
+from thimble.netlist import kit_devices
 from thimble.raw import read_raw
 from thimble.tone import (CYCLES, SETTLE_GAP, check_span, clip, fundamental, window,
                           window_mean)
@@ -28,12 +29,15 @@ def kit_current(instance, terminal="ic"):
 
 @dataclass(frozen=True)
 class Hbt:
-    """An npn13G2 instance, its terminal nodes and its emitter count Nx."""
+    """An npn13G2 instance, its terminal nodes and its emitter count Nx.
+
+    A table entry leaves units as None, to be read from the bench's netlist.
+    """
     instance: str
     collector: str
     base: str
     emitter: str
-    units: int
+    units: int | None = None
 
     @property
     def label(self):
@@ -46,23 +50,23 @@ class Hbt:
         return [n for n in nodes if n] + [kit_current(self.instance, k) for k in terminals]
 
 
-# thimble's HBTs, as instantiated in the benches
+# thimble's HBTs, as instantiated in the benches, with Nx taken from each run's netlist
 # The bias device's collector reaches vcas through a 0 V loop-break source, so
 # vcas is probed in its place.
 THIMBLE_HBTS = (
-    Hbt("xdut.xcore.xq1", "xdut.dp", "xdut.bdp", "xdut.xcore.edp", 4),
-    Hbt("xdut.xcore.xq2", "xdut.dn", "xdut.bdn", "xdut.xcore.edn", 4),
-    Hbt("xdut.xcore.xq3", "xdut.refd", "xdut.refd", "xdut.xcore.erd", 1),
-    Hbt("xdut.xcore.xq4", "xdut.xcore.mp", "xdut.bop", "0", 8),
-    Hbt("xdut.xcore.xq5", "xdut.xcore.mp2", "xdut.bop", "0", 8),
-    Hbt("xdut.xcore.xq6", "xdut.xcore.mn", "xdut.bon", "0", 8),
-    Hbt("xdut.xcore.xq7", "xdut.xcore.mn2", "xdut.bon", "0", 8),
-    Hbt("xdut.xcore.xq8", "xdut.cp", "xdut.vcas", "xdut.xcore.mp", 8),
-    Hbt("xdut.xcore.xq9", "xdut.cp", "xdut.vcas", "xdut.xcore.mp2", 8),
-    Hbt("xdut.xcore.xq10", "xdut.cn", "xdut.vcas", "xdut.xcore.mn", 8),
-    Hbt("xdut.xcore.xq11", "xdut.cn", "xdut.vcas", "xdut.xcore.mn2", 8),
-    Hbt("xdut.xcore.xq12", "xdut.refo", "xdut.xcore.bro", "0", 1),
-    Hbt("xdut.xbias.xq1", "xdut.vcas", "xdut.xbias.vbase", "0", 1),
+    Hbt("xdut.xcore.xq1", "xdut.dp", "xdut.bdp", "xdut.xcore.edp"),
+    Hbt("xdut.xcore.xq2", "xdut.dn", "xdut.bdn", "xdut.xcore.edn"),
+    Hbt("xdut.xcore.xq3", "xdut.refd", "xdut.refd", "xdut.xcore.erd"),
+    Hbt("xdut.xcore.xq4", "xdut.xcore.mp", "xdut.bop", "0"),
+    Hbt("xdut.xcore.xq5", "xdut.xcore.mp2", "xdut.bop", "0"),
+    Hbt("xdut.xcore.xq6", "xdut.xcore.mn", "xdut.bon", "0"),
+    Hbt("xdut.xcore.xq7", "xdut.xcore.mn2", "xdut.bon", "0"),
+    Hbt("xdut.xcore.xq8", "xdut.cp", "xdut.vcas", "xdut.xcore.mp"),
+    Hbt("xdut.xcore.xq9", "xdut.cp", "xdut.vcas", "xdut.xcore.mp2"),
+    Hbt("xdut.xcore.xq10", "xdut.cn", "xdut.vcas", "xdut.xcore.mn"),
+    Hbt("xdut.xcore.xq11", "xdut.cn", "xdut.vcas", "xdut.xcore.mn2"),
+    Hbt("xdut.xcore.xq12", "xdut.refo", "xdut.xcore.bro", "0"),
+    Hbt("xdut.xbias.xq1", "xdut.vcas", "xdut.xbias.vbase", "0"),
 )
 THIMBLE_CASCODES = ("xdut.xcore.xq8", "xdut.xcore.xq9", "xdut.xcore.xq10", "xdut.xcore.xq11")
 HBT_TABLES = {"thimble": THIMBLE_HBTS}
@@ -91,6 +95,31 @@ def parse_hbt(text):
     return Hbt(instance.strip(), *parts[:3], units)
 
 
+def units_from_netlist(hbts, path, under="xdut"):
+    """Return the HBTs with each Nx read from the netlist.
+
+    Every npn13G2 below `under` must be in the list, except shorted dummies,
+    whose collector, base and emitter are one node.
+    """
+    devices = {d.path: d for d in kit_devices(path, under) if d.model == "npn13g2"}
+    listed = {h.instance.lower() for h in hbts}
+    missing = sorted(listed - set(devices))
+    if missing:
+        raise MeasurementError(f"{path} has no npn13G2 {', '.join(missing)}")
+    unlisted = sorted(p for p, d in devices.items()
+                      if p not in listed and len(set(d.nodes[:3])) > 1)
+    if unlisted:
+        raise MeasurementError(f"{path} has npn13G2 {', '.join(unlisted)}, which the "
+                               "HBT list lacks")
+    out = []
+    for hbt in hbts:
+        nx = devices[hbt.instance.lower()].number("nx")
+        if nx != int(nx) or nx < 1:
+            raise MeasurementError(f"{hbt.instance} has Nx = {nx:g}")
+        out.append(replace(hbt, units=int(nx)))
+    return out
+
+
 def voltage(data, node):
     vector = node_vector(node)
     return data[vector] if vector else np.zeros_like(data["time"])
@@ -109,6 +138,8 @@ def window_max(t, x, t_start, t_end, cycles):
 
 def device_soa(data, hbt, freq, end, cycles=CYCLES):
     """Return peak Vcb, Vce and reverse Veb in V and average Ic per emitter unit in mA."""
+    if hbt.units is None:
+        raise MeasurementError(f"Nx of {hbt.instance} is not known: read it from the netlist")
     t = data["time"]
     t_start, t_end = window(freq, end, cycles)
     v_c, v_b, v_e = (voltage(data, n) for n in (hbt.collector, hbt.base, hbt.emitter))
@@ -170,7 +201,7 @@ def harmonic(t, x, freq, end, order, cycles=CYCLES):
 
 
 def harmonic_figures(data, freq, end, collectors=None, load=None):
-    """Return the collectors' and the output's second harmonic.
+    """Return the collectors' second harmonic and the output's second and third.
 
     collectors is (plus, minus) and load is (plus, minus) of the output.
     """
@@ -184,11 +215,12 @@ def harmonic_figures(data, freq, end, collectors=None, load=None):
         out["col_h2_cm_v"] = harmonic(t, (v_p + v_n) / 2, freq, end, 2)
     if load:
         v = voltage(data, load[0]) - voltage(data, load[1])
-        first, second = (harmonic(t, v, freq, end, k) for k in (1, 2))
-        if not (first > 0 and second > 0):
-            raise MeasurementError(f"output harmonics {first:.4g} and {second:.4g} V "
-                                   "have no ratio in dB")
+        first, second, third = (harmonic(t, v, freq, end, k) for k in (1, 2, 3))
+        if not (first > 0 and second > 0 and third > 0):
+            raise MeasurementError(f"output harmonics {first:.4g}, {second:.4g} and "
+                                   f"{third:.4g} V have no ratio in dB")
         out["out_h2_dbc"] = float(20 * np.log10(second / first))
+        out["out_h3_dbc"] = float(20 * np.log10(third / first))
     return out
 
 

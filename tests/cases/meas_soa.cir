@@ -31,9 +31,10 @@ Vcp2 cp cp1 sin(0 0.4 52e9)
 Vcn1 cn1 0 sin(1.5 -1.0 26e9)
 Vcn2 cn cn1 sin(0 0.6 52e9)
 
-* output: 0.8 V fundamental and 0.1 V second harmonic across out and out_ret
+* output: 0.8 V fundamental, 0.1 V second and 0.05 V third harmonic across out and out_ret
 Vout1 out1 0 sin(0 1.0 26e9)
-Vout2 out out1 sin(0 0.1 52e9 0 0 45)
+Vout2 out2 out1 sin(0 0.1 52e9 0 0 45)
+Vout3 out out2 sin(0 0.05 78e9)
 Vret out_ret 0 sin(0 0.2 26e9)
 
 * hold nodes: vcas steps down 5 mV by 3 ns under a ripple, vcas2 drifts 1 mV a ns
