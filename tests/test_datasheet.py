@@ -49,8 +49,10 @@ def write_config(project):
     benches += [f'[[bench]]\nname = "large_{f}g"\npost = "python -m thimble.post large '
                 f'--raw $SIGNOFF_DIR/large.raw --freq {f}e9 {LARGE} && true"\n'
                 for f in (22, 26, 30)]
-    benches.append(f'[[bench]]\nname = "soa_overdrive"\npost = "python -m thimble.post large '
-                   f'--raw $SIGNOFF_DIR/soa.raw --freq 26e9 {LARGE.replace("-3", "3")} && true"\n')
+    benches += [f'[[bench]]\nname = "{name}"\npost = "python -m thimble.post large '
+                f'--raw $SIGNOFF_DIR/soa.raw --freq {f}e9 {LARGE.replace("-3", "3")} && true"\n'
+                for name, f in (("soa_overdrive_22g", 22), ("soa_overdrive", 26),
+                                ("soa_overdrive_30g", 30))]
     specs = [f'[[spec]]\nfigure = "{row[0]}"\nabout = "{row[1]}"\n' for row in ROWS]
     config = project / "signoff" / "thimble.toml"
     config.write_text('include = "signoff/corners.toml"\n\n' + "\n".join(benches + specs))
@@ -107,15 +109,16 @@ def project(deck, tmp_path_factory):
         step = list(CORNERS).index(corner)
         (run / "spec" / "model" / corner).mkdir(parents=True)
         (run / "spec" / "model" / corner / "model.json").write_text(model_case(step))
-        for f in (22, 30):
-            write_post(run, f"large_{f}g", corner, {"pout_dbm": f / 2, "gain_db": 1})
-
         # print the tables' figures, unequal at the two corners
-        soa = {"vcb_max_v": "1.55 at xdut.xcore.xq8", "veb_max_v": "-0.57 at xdut.xcore.xq6",
+        soa = {"vcb_max_v": "1.55 at xdut.xcore.xq8", "vce_max_v": "2.2 at xdut.xcore.xq9",
+               "veb_max_v": "-0.57 at xdut.xcore.xq6",
                "ic_unit_max_ma": f"{0.95 + step} at xdut.xbias.xq1"}
+        for f in (22, 30):
+            write_post(run, f"large_{f}g", corner, {"pout_dbm": f / 2, "gain_db": 1, **soa})
+            write_post(run, f"soa_overdrive_{f}g", corner, soa)
         write_post(run, "large_26g", corner, dict(
             pout_dbm=13, gain_db=16, pae_pct=24.2, supply_mw=59.7, **soa,
-            out_h2_dbc=-37.7, col_h2_cm_v=0.103))
+            out_h2_dbc=-37.7, out_h3_dbc=-18.1, col_h2_cm_v=0.103))
         write_post(run, "soa_overdrive", corner, soa)
         write_post(run, "idle", corner, dict(i_high_ma=28.46 + 0.58 * step, i_low_ma=10.4,
                                              current_ratio_pct=36.6))
@@ -181,8 +184,10 @@ def test_tables_are_written(project, tmp_path, capsys):
     # check the corners in the configuration's order, then the sweep
     assert cells(text, "Supply current at idle, high range", 3) == ["mA", "28.5", "29.0"]
     assert cells(text, "Cycle-average collector current per 0.07 x 0.9 um emitter at +3 dBm "
-                 "drive", 3) == ["mA", "0.950 (bias q1)", "1.95 (bias q1)"]
-    assert cells(text, "Peak Vcb at -3 dBm drive", 2)[1] == "1.55 (q8)"
+                 "drive, 30 GHz", 3) == ["mA", "0.950 (bias q1)", "1.95 (bias q1)"]
+    assert cells(text, "Peak Vcb at -3 dBm drive, 22 GHz", 2)[1] == "1.55 (q8)"
+    assert cells(text, "Peak Vce at +3 dBm drive, 26 GHz", 2)[1] == "2.20 (q9)"
+    assert cells(text, "Output third harmonic", 2)[1] == "-18.10"
     assert cells(text, "Model minus transistors at 22 GHz", 3) == ["dB", "0.25", "1.25"]
     assert cells(text, "Small-signal gain, 22 to 30 GHz, least", 3) == ["dB", "18.00", "19.00"]
     assert cells(text, "27", 3) == ["20.50", "11.00", "9.30"]

@@ -37,7 +37,7 @@ COMPRESS_BENCH = "compress_low"
 BALANCE_BENCH = "output_balance"
 IDLE_BENCH = "idle"
 CENTRE_BENCH = "large_26g"
-SOA_BENCHES = (CENTRE_BENCH, "soa_overdrive")
+SOA_BENCHES = (*LARGE_BENCHES, "soa_overdrive_22g", "soa_overdrive", "soa_overdrive_30g")
 MODEL_BENCH = "model"
 TYPICAL = "tt"
 
@@ -700,19 +700,23 @@ def corner_groups(run):
         (f"Supply power at {centre_at}", "mW", post(CENTRE_BENCH, "supply_mw")),
     ] + [(f"Output power at {large[bench].freq / GHZ:g} GHz", "dBm", post(bench, "pout_dbm"))
          for bench in LARGE_BENCHES if bench != CENTRE_BENCH])
-    harmonics = (f"Second harmonic, high range, {centre.pavail_dbm:g} dBm drive at {centre_at}", [
+    harmonics = (f"Harmonics, high range, {centre.pavail_dbm:g} dBm drive at {centre_at}", [
         ("Output second harmonic", "dBc", post(CENTRE_BENCH, "out_h2_dbc")),
+        ("Output third harmonic", "dBc", post(CENTRE_BENCH, "out_h3_dbc")),
         ("Collectors' common-mode second harmonic (amplitude)", "V",
          post(CENTRE_BENCH, "col_h2_cm_v")),
     ])
-    soa = (f"Safe operating area at {centre_at}, high range, worst HBT and its device", [
+    def drive_at(bench):
+        return f"{large[bench].pavail_dbm:+g} dBm drive, {large[bench].freq / GHZ:g} GHz"
+
+    soa = ("Safe operating area, high range, worst HBT and its device", [
         row for bench in SOA_BENCHES for row in (
-            (f"Peak Vcb at {large[bench].pavail_dbm:+g} dBm drive", "V",
-             device(bench, "vcb_max_v")),
-            (f"Peak Veb (reverse when positive) at {large[bench].pavail_dbm:+g} dBm drive", "V",
+            (f"Peak Vcb at {drive_at(bench)}", "V", device(bench, "vcb_max_v")),
+            (f"Peak Vce at {drive_at(bench)}", "V", device(bench, "vce_max_v")),
+            (f"Peak Veb (reverse when positive) at {drive_at(bench)}", "V",
              device(bench, "veb_max_v")),
             (f"Cycle-average collector current per 0.07 x 0.9 um emitter at "
-             f"{large[bench].pavail_dbm:+g} dBm drive", "mA", device(bench, "ic_unit_max_ma")),
+             f"{drive_at(bench)}", "mA", device(bench, "ic_unit_max_ma")),
         )])
     low_range = (f"Low range at {low.freq / GHZ:g} GHz", [
         ("Output 1 dB compression point", "dBm", post(COMPRESS_BENCH, "op1db_dbm")),
