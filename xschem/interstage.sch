@@ -17,10 +17,11 @@ C {lab_pin.sym} 180 0 0 0 {name=l2 lab=dn}
 C {lab_pin.sym} 150 -30 0 0 {name=l3 lab=vdrv}
 C {lab_pin.sym} 150 30 0 0 {name=l4 lab=gnd}
 T {resonates the interstage near 26 GHz} 180 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 450 0 0 0 {name=R3 w=2e-6 l=2.6e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 450 0 0 0 {name=R3 w=12.5e-6 l=21.95e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 450 -30 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 450 30 0 0 {name=l6 lab=vdrv}
-T {13 ohm supply filter} 480 -20 0 0 0.2 0.2 {}
+T {13 ohm supply filter, 12.5 um wide so that each end
+holds 36 contacts (10.8 mA) against 9.4 mA under drive} 480 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C4 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l7 lab=vdrv}
 C {lab_pin.sym} 600 30 0 0 {name=l8 lab=gnd}
