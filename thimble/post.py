@@ -11,6 +11,7 @@ from thimble.figures import (Load, Supply, compress_figures, idle_figures,
 from thimble.power import SENSE_FLOWS, SENSE_INTO_LOAD
 from thimble.stability import (kick_figures, loop_figures, no_iref_figures,
                                range_open_figures)
+from thimble.resistors import parse_rows, resistor_bench_figures
 from thimble.soa import HBT_TABLES, parse_hbt, soa_bench_figures
 from thimble.sparams import balance_figures
 
@@ -123,6 +124,17 @@ def parser():
     soa.add_argument("--cascodes", type=words, default=[], metavar="INSTANCE,...",
                      help="npn13G2 instances whose base currents the hold node feeds")
 
+    # add the resistors kind
+    resistors = kinds.add_parser("resistors", help="kit resistors' DC currents against ratings")
+    resistors.add_argument("--raw", required=True)
+    resistors.add_argument("--netlist", required=True, help="the run's netlist (run.sp)")
+    resistors.add_argument("--freq", type=float, required=True)
+    resistors.add_argument("--drive-start", type=float, required=True)
+    resistors.add_argument("--end", type=float, required=True)
+    resistors.add_argument("--under", default="xdut", help="instance whose resistors count")
+    resistors.add_argument("--rsil-rows", action="append", default=[], metavar="PATH=ROWS",
+                           help="contact rows drawn at each end of every rsil in PATH")
+
     # add the kick kind
     kick = kinds.add_parser("kick", help="ring-down after a common-mode current kick")
     kick.add_argument("--raw", required=True)
@@ -194,6 +206,10 @@ def measure(args):
                                  args.collectors, args.output, args.hold_node,
                                  args.drive_start, args.cascodes)
 
+    if args.kind == "resistors":
+        rows = [parse_rows(text) for text in args.rsil_rows]
+        return resistor_bench_figures(args.raw, args.netlist, args.freq, args.drive_start,
+                                      args.end, rows, args.under)
     if args.kind == "kick":
         return kick_figures(args.raw, args.kick, args.collectors,
                             Load(args.load_plus, args.load_minus), Supply(args.supply_source),
