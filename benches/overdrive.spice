@@ -10,7 +10,10 @@ rdrive_n drive_n inn 50
 
 .options method=gear reltol=1e-4
 .control
-* save the load, the supply, every HBT's terminals and the cascodes' base currents
+* save the load, the supply, every HBT's terminals, the cascodes' base currents
+* and every resistor's body current
+* The drawn core's resistors carry the names that its extraction gives them
+* (x0 to x3), so this deck does not run on the core's schematic.
 save v(out) v(out_ret) i(vsense) i(vsupply) v(vdd_bench)
 + v(xdut.dp) v(xdut.bdp) v(xdut.xcore.edp) v(xdut.dn) v(xdut.bdn) v(xdut.xcore.edn)
 + v(xdut.refd) v(xdut.xcore.erd) v(xdut.xcore.mp) v(xdut.xcore.mp2) v(xdut.bop)
@@ -23,6 +26,13 @@ save v(out) v(out_ret) i(vsense) i(vsupply) v(vdd_bench)
 + @q.xdut.xbias.xq1.qnpn13g2[ic]
 + @q.xdut.xcore.xq8.qnpn13g2[ib] @q.xdut.xcore.xq9.qnpn13g2[ib]
 + @q.xdut.xcore.xq10.qnpn13g2[ib] @q.xdut.xcore.xq11.qnpn13g2[ib]
++ @n.xdut.xinput.xr1.nr1[ibody] @n.xdut.xinput.xr2.nr1[ibody]
++ @n.xdut.xcore.x0.nr1[ibody] @n.xdut.xcore.x1.nr1[ibody]
++ @n.xdut.xcore.x2.nr1[ibody] @n.xdut.xcore.x3.nr1[ibody]
++ @n.xdut.xinter.xr1.nr1[ibody] @n.xdut.xinter.xr2.nr1[ibody]
++ @n.xdut.xinter.xr3.nr1[ibody] @n.xdut.xinter.xr4.nr1[ibody]
++ @n.xdut.xoutput.xr1.nr1[ibody] @n.xdut.xoutput.xr2.nr1[ibody]
++ @n.xdut.xbias.xr1.nr1[ibody] @n.xdut.xbias.xr2.nr1[ibody]
 tran 1p 27n 0 1p
 
 * print the idle operating point
@@ -45,4 +55,11 @@ write soa.raw v(out) v(out_ret) i(vsense) i(vsupply) v(vdd_bench)
 + @q.xdut.xbias.xq1.qnpn13g2[ic]
 + @q.xdut.xcore.xq8.qnpn13g2[ib] @q.xdut.xcore.xq9.qnpn13g2[ib]
 + @q.xdut.xcore.xq10.qnpn13g2[ib] @q.xdut.xcore.xq11.qnpn13g2[ib]
++ @n.xdut.xinput.xr1.nr1[ibody] @n.xdut.xinput.xr2.nr1[ibody]
++ @n.xdut.xcore.x0.nr1[ibody] @n.xdut.xcore.x1.nr1[ibody]
++ @n.xdut.xcore.x2.nr1[ibody] @n.xdut.xcore.x3.nr1[ibody]
++ @n.xdut.xinter.xr1.nr1[ibody] @n.xdut.xinter.xr2.nr1[ibody]
++ @n.xdut.xinter.xr3.nr1[ibody] @n.xdut.xinter.xr4.nr1[ibody]
++ @n.xdut.xoutput.xr1.nr1[ibody] @n.xdut.xoutput.xr2.nr1[ibody]
++ @n.xdut.xbias.xr1.nr1[ibody] @n.xdut.xbias.xr2.nr1[ibody]
 .endc
