@@ -22,7 +22,9 @@ rsource_n_low inn_low 0 50
 xload_high out_high out_ret_high 0 rsil w=4e-6 l=27.4e-6 m=1 b=0
 xload_low out_low out_ret_low 0 rsil w=4e-6 l=27.4e-6 m=1 b=0
 
-* leave iref unconnected on both
+* leave iref unconnected on both, but for a pad's leakage of 10 nA into it
+ileak_high 0 iref_high dc 10n
+ileak_low 0 iref_low dc 10n
 xhigh inp_high inn_high out_high out_ret_high vdd_high 0 iref_high range_high thimble
 xlow inp_low inn_low out_low out_ret_low vdd_low 0 iref_low range_low thimble
 .include spice/thimble.spice
