@@ -190,8 +190,19 @@ Limitations
   gain, and its OP1dB is the same at every frequency.
 - The gain ripple from 22 to 30 GHz at tt is above its 3 dB design target,
   after three recorded attempts (doc/failures.rst).
-- The driver's supply filter resistor (rsil, 2 um wide, 13 ohm) carries
-  7.4 mA at tt (``.op`` of the sp_high deck of the CI run). ngspice's
-  resistor model warns that this passes its default current density, which
-  the kit's model card does not set. No current rating of rsil was read for
-  this datasheet, so the resistor's width is not checked against one.
+- Resistor currents are rated from the SG13G2 Process Specification. An
+  rsil is limited by its contacts (section 2.7), 0.3 mA a contact at each end
+  (section 2.15), and an rppd by 1.2 mA per um of width (section 2.8) or by
+  its contacts, whichever is less. The kit's PCells draw one contact bar
+  across each head, for which the specification gives no rating, so the
+  rating counts the square contacts that the head would hold (6 across 2 um,
+  36 across 12.5 um). The drawn core's rsil have two rows of contacts at each
+  end, and their rating assumes that the inner row carries 65 % of the
+  current (doc/layout.rst). The resistor_current rows hold every resistor to
+  its rating at idle and at +3 dBm drive. At 26 GHz the driver's emitter
+  resistors are the tightest, at 91 to 92 % of their 5.1 mA, and the 13 ohm
+  driver supply filter (rsil, 12.5 um wide) carries 9.3 mA, 86 % of 10.8 mA
+  (``signoff sim signoff/thimble.toml soa_overdrive --corner CORNER`` at tt,
+  slow_cold and fast_hot, 2026-12-22). At 22 and 30 GHz the emitter
+  resistors reach 92.5 and 92.3 % at tt (soa_overdrive_22g and
+  soa_overdrive_30g, same date).
