@@ -186,3 +186,34 @@ the centre level moves up by 9 dB, so the top level is +9 dBm of drive. The benc
 plus the reference, with the top level 11 dB above the centre. The next CI
 run took 24.5 minutes, its fault step 6.8 minutes, and the model's
 agreement improved from 0.13 to 0.04 dB at worst.
+
+Driver supply filter over its contact rating
+--------------------------------------------
+
+The interstage's 13 ohm supply filter R3 was an rsil 2 um wide and 2.6 um
+long. It carried 7.2 mA at idle and about 9.4 mA at +3 dBm drive, and
+ngspice warned in every run that its body current passed the model's jmax.
+An rsil is limited by its contacts, 0.3 mA a contact (SG13G2 Process
+Specification, sections 2.7 and 2.15), and a 2 um head holds 6, so the
+resistor was rated 1.8 mA. No row checked resistor currents.
+
+R3 is now 12.5 um wide, with 36 contacts at each end (10.8 mA), and 21.95 um
+long, which gives 12.99 ohm at tt with the contact resistance of both ends.
+It carries 9.3 mA at +3 dBm, 86 % of its rating, and the gain, Psat and PAE
+rows moved by less than 0.03 dB and 0.03 points (``signoff sim`` of
+sp_high at tt and large_26g at slow_cold, 2026-12-22, against the same
+runs before the change). The resistor_current rows now hold every resistor
+to its rating.
+
+Open range pin check that could not fail
+----------------------------------------
+
+range_open read 2.3e-10 % with the range pull-down removed from the bias
+netlist, because gmin held the floating pin at 0 V, so the bench could not
+tell a pull-down from none. The bench now leaks 1 uA into the open pin from
+vdd and couples a step from a neighbouring node onto it (doc/bias.rst). With
+the pull-down removed by ``tests/faults/bias_no_range_pulldown.patch`` the
+pin rises to vdd and the row reads 173 to 174 %, and with the pull-down it
+reads 0.07 to 0.16 %, at tt, slow_cold and fast_hot. The no_iref bench had
+the same blind spot and now leaks 10 nA into ``iref``.
+
