@@ -15,7 +15,28 @@ only add legs to mirrors that are already running, and every mirror stays on
 in both ranges.
 
 The ``range`` pin is pulled to ``gnd`` by ``R2`` (149 kohm), so an open pin
-selects the low range.
+selects the low range. The pull-down must hold the pin against leakage, which
+the range_open bench models on the open pin in two ways. A resistor from vdd
+delivers 1 uA while the pin is at 0 V, and a neighbouring node steps from 0
+to vdd at 1 ns through 20 fF. A resistor is used rather than a current
+source, because a current source into a pin without its pull-down has no
+operating point, while real leakage from the supply stops at vdd. With
+``R2`` the pin settles at 0.13 to 0.15 V and the open instance draws within
+0.16 % of the one driven low. Without it the pin rises to vdd, the high range
+is selected and the supply current rises by about 174 %, which the
+range_open row (at most 5 %) rejects at every corner
+(``signoff sim signoff/thimble.toml range_open --corner CORNER`` at tt,
+slow_cold and fast_hot, 2026-12-22, with and without
+``tests/faults/bias_no_range_pulldown.patch``).
+
+The step lifts the pin by about 0.3 V, and the mirrors' gate lines take
+some 50 ns to recover, so the bench runs to 60 ns and compares the supply
+currents over its last 5 ns.
+
+With ``iref`` open the bench leaks 10 nA into the pin, about what a pad
+leaks. The diode ``MN0`` then sets the mirrors, and the IP draws 3.1 to
+3.4 uA in the high range and 1.1 to 1.3 uA in the low range against the
+10 uA that the no_iref row allows (same runs).
 
 ==========  =============================================================
 Port        Function
@@ -164,7 +185,8 @@ item is that of the earlier regulator.
 * With the three range pwl sources reversed (high, then low), ``refd``
   settles to 1% in 64 ns at tt and ``vcas`` dips by 21 mV.
 * With ``rrange`` disconnected from the ``range`` pin, both phases give the
-  low range currents at tt.
+  low range currents at tt. This proves little, because gmin alone holds a
+  floating pin at 0 V, with or without ``R2``.
 * At slow_cold in the high range, with ``refd`` driven by a voltage source,
   the ``refd`` current falls by 1% when the node rises from 0.95 V to 1.2 V,
   so ``MP2`` has about 0.25 V of margin.
