@@ -224,3 +224,67 @@ closed with the model.
        levels of 2.5 ns, timed at fast_hot before its time-out was set, and
        compress_low holds each level 8 ns instead of 25 ns.
      - the CI run's time
+
+Landed design
+-------------
+
+The landed design was read and probed in four parts: the drawn core, the
+circuit and its waveforms, the model with the EVM and the datasheet, and a
+comparison with published amplifiers. W1 to W10 were mended in the circuit,
+the testbenches and the drawing. W11 concerns the passives and W12 to W16
+the model and the datasheet, which follow as their own work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - W1
+     - The interstage's 13 ohm driver supply filter (rsil, 2 um wide) carried
+       7.2 mA at idle and about 9.4 mA at +3 dBm drive, against 1.8 mA for
+       the 6 contacts of its head (SG13G2 Process Specification, sections
+       2.7 and 2.15).
+     - high
+     - The filter is now rsil 12.5 by 21.95 um, 36 contacts an end (10.8 mA),
+       13.0 ohm with the contact term. Every resistor's cycle-average current
+       is measured against its rating, rsil by the square contacts that fit
+       across its head (0.3 mA each, two rows where the core draws two) and
+       rppd by the smaller of 1.2 mA/um and its contacts.
+     - resistor_current, resistor_current_22g, resistor_current_30g (at most
+       100 %, idle and +3 dBm, every corner); ``tests/test_resistors.py``
+   * - W2
+     - range_open read 2.3e-10 % with the range pull-down removed, because
+       gmin holds a floating pin at 0 V.
+     - high
+     - The open range pin now gets 1 uA of leakage from the supply and a
+       0 to vdd step through 20 fF, and the open iref pin 10 nA. With the
+       pull-down removed the open pin rises to 1.76 V and range_open reads
+       173 % at tt.
+     - range_open, no_iref; the [[fault]] entry on range_open
+       (``tests/faults/bias_no_range_pulldown.patch``)
+   * - W3
+     - The SOA rows ran at 26 GHz only. At 22 GHz and fast_hot the cascode's
+       peak Vcb is 2.40 V and its Vce 3.10 V at +3 dBm, against the 1.93 V
+       that the documents gave as the worst.
+     - high
+     - The SOA figures come from large_22g, large_26g and large_30g, and the
+       overdrive runs at 22, 26 and 30 GHz (soa_overdrive_22g, soa_overdrive,
+       soa_overdrive_30g), each with its rows. The worst cases are restated
+       in the design note, which also gives the driver's Vce above BVCEO its
+       own reason.
+     - soa_vcb, soa_veb, soa_ic and their _22g, _30g, _overdrive,
+       _overdrive_22g and _overdrive_30g rows; vcas_hold, vcas_hold_22g,
+       vcas_hold_30g
+   * - W4
+     - No large-signal row ran the slow process hot, where 26 GHz gives
+       10.31 dBm against 10.92 dBm at slow_cold.
+     - medium
+     - Rows of the project's own at slow_cold and 85 C: output power at 22,
+       26 and 30 GHz and PAE at 26 GHz. The README's worst figures include
+       them.
+     - psat_22g_slow_hot, psat_26g_slow_hot, psat_30g_slow_hot,
+       pae_26g_slow_hot
