@@ -50,10 +50,13 @@ class Result:
 
     def __init__(self, status, out, err):
         self.status, self.out, self.err = status, out, err
-        self.figures = {}
+        self.figures, self.where = {}, {}
         for line in out.splitlines():
             name, value = line.split(" = ")
+            value, _, device = value.partition(" at ")
             self.figures[name] = float(value)
+            if device:
+                self.where[name] = device
 
 
 def post(*argv):

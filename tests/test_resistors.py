@@ -6,12 +6,11 @@ import os
 import shutil
 import subprocess
 
-from dataclasses import dataclass
 
 import numpy as np
 import pytest
 
-from conftest import CASES, assert_failed
+from conftest import CASES, assert_failed, post
 from thimble import MeasurementError
 from thimble.resistors import (Resistor, body_current, head_contacts, netlist_resistors,
                                parse_rows, rating, resistor_figures)
@@ -162,32 +161,6 @@ def kit_run(tmp_path_factory):
     return work
 
 
-def post(*argv):
-    """Run thimble.post and return its status, {name: (value, device)}, stdout and stderr."""
-    from thimble.post import main
-
-    out, err, status = io.StringIO(), io.StringIO(), 0
-    with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
-        try:
-            status = main([str(a) for a in argv])
-        except SystemExit as stop:
-            status = stop.code
-    result = Run(status, out.getvalue(), err.getvalue(), {})
-    for line in result.out.splitlines():
-        name, _, rest = line.partition(" = ")
-        value, _, device = rest.partition(" at ")
-        result.figures[name] = (float(value), device or None)
-    return result
-
-
-@dataclass
-class Run:
-    status: int
-    out: str
-    err: str
-    figures: dict
-
-
 def resistors_post(work, netlist=None, raw=None):
     return post("resistors", "--raw", raw or work / "meas_resistors.raw",
                 "--netlist", netlist or work / "meas_resistors.cir",
@@ -197,15 +170,15 @@ def resistors_post(work, netlist=None, raw=None):
 def test_kit_body_currents_against_their_ratings(kit_run):
     got = resistors_post(kit_run)
     assert got.status == 0, got.err
-    figures = {name: value for name, (value, _) in got.figures.items()}
+    figures = got.figures
     assert figures == {"resistor_ratio_pct": pytest.approx(90, abs=0.05),
                        "resistor_idle_pct": pytest.approx(90, abs=0.05),
                        "resistor_drive_pct": pytest.approx(85, abs=0.05),
                        "resistor_rating_ma": pytest.approx(0.3),
                        "ratio_inter_r3_pct": pytest.approx(85, abs=0.05),
                        "ratio_bias_r2_pct": pytest.approx(90, abs=0.05)}
-    assert got.figures["resistor_ratio_pct"][1] == "xdut.xbias.xr2"
-    assert got.figures["resistor_drive_pct"][1] == "xdut.xinter.xr3"
+    assert got.where["resistor_ratio_pct"] == "xdut.xbias.xr2"
+    assert got.where["resistor_drive_pct"] == "xdut.xinter.xr3"
 
 
 def test_resistor_without_a_vector_fails(kit_run, tmp_path):
