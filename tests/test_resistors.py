@@ -1,11 +1,8 @@
 """Resistor current tests."""
 
-import contextlib
-import io
 import os
 import shutil
 import subprocess
-
 
 import numpy as np
 import pytest
