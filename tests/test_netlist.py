@@ -58,3 +58,25 @@ def test_wrong_node_count_fails(tmp_path):
         "xdut2 n1 n2 n3 two\n")
     with pytest.raises(MeasurementError, match="gives 3 nodes"):
         kit_devices(tmp_path / "run.sp", under="xdut2")
+
+
+def test_absolute_includes_are_read_and_the_kit_is_left(tmp_path, monkeypatch):
+    # the core configuration includes the schematic cells by absolute path
+    kit = tmp_path / "kit"
+    kit.mkdir()
+    (kit / "pads.lib").write_text(".subckt pad a\nxp a pad_inner\n.ends\n")
+    (tmp_path / "bias.spice").write_text(".subckt bias a\nxq1 a a 0 0 npn13G2 Nx=4\n.ends\n")
+    run = tmp_path / "sub" / "run.sp"
+    run.parent.mkdir()
+    run.write_text(f".include {kit / 'pads.lib'}\n.include \"{tmp_path / 'bias.spice'}\"\n"
+                   ".subckt top a\nxbias a bias\n.ends\nxdut n1 top\n")
+    monkeypatch.setenv("PDK_ROOT", str(kit))
+    devices = kit_devices(run)
+    assert [(d.path, d.number("nx")) for d in devices] == [("xdut.xbias.xq1", 4.0)]
+
+
+def test_missing_absolute_include_fails(tmp_path):
+    run = tmp_path / "run.sp"
+    run.write_text(f".include {tmp_path / 'gone.spice'}\nxdut n1 top\n")
+    with pytest.raises(MeasurementError, match="cannot read"):
+        kit_devices(run)

@@ -1,5 +1,6 @@
 """Kit devices of a bench netlist."""
 
+import os
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -69,15 +70,23 @@ def logical_lines(path, seen=None):
             continue
         lines.append(line.strip())
 
-    # read the includes in place, relative to the including file
+    # read the includes in place, relative to the including file; the kit's
+    # own files (models, bond pads) define no part of the circuit and are left
     out = []
     for line in lines:
         match = INCLUDE.match(line)
-        if match and not match.group(1).startswith("/"):
-            out += logical_lines(path.parent / match.group(1), seen)
-        elif not match:
+        if not match:
             out.append(line)
+        elif not in_kit(match.group(1)):
+            out += logical_lines(path.parent / match.group(1), seen)
     return out
+
+
+def in_kit(name):
+    """Return whether an included file lies in the process kit."""
+    kit = os.environ.get("PDK_ROOT")
+    return bool(kit) and Path(name).is_absolute() and Path(name).resolve().is_relative_to(
+        Path(kit).resolve())
 
 
 def split_parameters(words):
