@@ -28,11 +28,12 @@ MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout: build/layout/core.gds
 
 # Magic exits 0 after a script error, so a stale GDS is removed first
-build/layout/core.gds: layout/core.tcl layout/pcells.py layout/extblock.py
-	rm -f $@
+build/layout/core.gds: layout/core.tcl layout/pcells.py layout/extblock.py layout/nofill.py
+	rm -f $@ build/layout/core.nofill
 	$(KLAYOUT_PYTHON) layout/pcells.py
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl </dev/null
 	$(KLAYOUT_PYTHON) layout/extblock.py $@
+	$(KLAYOUT_PYTHON) layout/nofill.py $@
 
 venv: $(PYTHON_VENV)/.done
 

@@ -99,12 +99,48 @@ proc collector_tap {name top level} {
     dstack $name 1 $level [expr {$e0 + 0.06}] 1.08 [expr {$e1 - 0.06}] [expr {$top - 0.06}]
 }
 
-# one via on the base bar at local x0..x1, with Metal2 running down to y;
-# no metal is grown toward the emitter, which is 0.25 um away
-proc base_tap {name lx0 lx1 ly} {
-    drect $name m2 [expr {$lx0 - 0.06}] -1.24 [expr {$lx1 + 0.06}] -1.04
-    drect $name m2 $lx0 -1.04 $lx1 $ly
-    lappend ::vias [list via1 {*}[local $name $lx0 -1.24 $lx1 -1.04]]
+# Via1 along the whole base bar into a Metal2 plate below it, which runs out
+# past both ends of the bar by reach0 and reach1; the plate keeps 0.25 um from
+# the emitter's Metal2
+proc base_plate {name reach0 reach1 {bottom -2.0}} {
+    lassign [span $name] e0 e1
+    drect $name m2 [expr {$e0 - $reach0}] $bottom [expr {$e1 + $reach1}] -1.04
+    lappend ::vias [list via1 {*}[local $name [expr {$e0 + 0.025}] -1.24 [expr {$e1 - 0.025}] -1.04]]
+}
+
+# substrate ring of a device: contacts on all four sides under a Metal1 strap
+proc ring_strap {name} {
+    set nx [lindex $::device($name) 0]
+    set right [expr {($nx - 1) * 1.85 + 3.15}]
+    foreach {x0 y0 x1 y1} [list -3.15 -3.13 $right -2.63  -3.15 3.08 $right 3.58 \
+                               -3.15 -3.13 -2.65 3.58  [expr {$right - 0.5}] -3.13 $right 3.58] {
+        drect $name psd $x0 $y0 $x1 $y1
+        drect $name m1 $x0 $y0 $x1 $y1
+    }
+    foreach {x0 y0 x1 y1} [list -3.0 -3.03 [expr {$right - 0.15}] -2.73  -3.0 3.18 [expr {$right - 0.15}] 3.48 \
+                               -3.05 -2.48 -2.75 2.93  [expr {$right - 0.4}] -2.48 [expr {$right - 0.1}] 2.93] {
+        drect $name psc $x0 $y0 $x1 $y1
+    }
+}
+
+# outer extent of a device's ring
+proc ring_extent {name} {
+    set nx [lindex $::device($name) 0]
+    lassign [local $name -3.15 0 [expr {($nx - 1) * 1.85 + 3.15}] 0] x0 y0 x1
+    return [list $x0 $x1]
+}
+
+# row of substrate contacts under a Metal1 strap
+proc tie_row {x0 y0 x1 y1} {
+    rect psd $x0 $y0 $x1 $y1
+    rect m1 $x0 $y0 $x1 $y1
+    rect psc [expr {min($x0, $x1) + 0.15}] [expr {$y0 + 0.15}] [expr {max($x0, $x1) - 0.15}] [expr {$y1 - 0.15}]
+}
+
+# fill exclusion, added to the GDS by layout/nofill.py
+set nofill {}
+proc nofill {x0 y0 x1 y1} {
+    lappend ::nofill [list [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]]
 }
 
 # shorted dummy: collector, base and emitter to a Metal3 plate on ground
@@ -122,7 +158,7 @@ proc dummy {name x y flip} {
 #   rows, bottom to top: driver (y = 0), common emitter (ce), cascode (cas)
 #   units are placed ABBA about x = 0, the right half flipped
 set gap 1.0
-set ce 18.71
+set ce 26.7
 set cas [expr {$ce + 8.2}]
 set half8 9.625
 set half4 5.925
@@ -202,8 +238,8 @@ foreach layer {m3 m4 m5} {
     rect $layer [expr {-$edge}] $bus0 $edge $bus1
 }
 stack 3 5 [expr {-$edge + 0.3}] [expr {$bus0 + 0.3}] [expr {$edge - 0.3}] [expr {$bus1 - 0.3}]
-pin gnd m3 [expr {-$edge}] $bus0 [expr {-$edge + 2}] $bus1
-pin gnd m3 [expr {$edge - 2}] $bus0 $edge $bus1
+pin gnd m5 [expr {-$edge}] $bus0 [expr {-$edge + 2}] $bus1
+pin gnd m5 [expr {$edge - 2}] $bus0 $edge $bus1
 
 # substrate ties under the bus
 rect psd -44 4.95 44 6.05
@@ -221,14 +257,16 @@ foreach name {Q4 Q6 Q12 Q7 Q5 D3 D4} {
     }
 }
 
-# outer risers: the cascode dummies and the driver resistors' return
-set riser0 [expr {$cdummy + 3.2}]
+# outer risers: the cascode dummies, the rings' straps and the upper tie row.
+# They stop 1.5 um short of the edge, where vcas leaves.
+set riser0 [expr {$cdummy + 2.6}]
+set riser_top [expr {$cas + 5.2}]
 foreach side {-1 1} {
-    rect m3 [expr {$side * $riser0}] $bus1 [expr {$side * $edge}] [expr {$cas + 0.9}]
+    rect m3 [expr {$side * $riser0}] $bus1 [expr {$side * ($edge - 1.5)}] $riser_top
 }
 foreach name {D5 D6} {
     lassign [local $name -0.925 -0.9 2.0 0.9] x0 y0 x1 y1
-    rect m3 $x0 $y0 [expr {$x0 < 0 ? -$edge : $edge}] $y1
+    rect m3 $x0 $y0 [expr {$x0 < 0 ? -$riser0 : $riser0}] $y1
 }
 
 # driver resistors' return: a Metal3 line below them and two risers, each
@@ -265,27 +303,34 @@ pin edp m3 [expr {-$rx - 0.5}] -3 [expr {-$rx + 0.5}] -2
 pin edn m3 [expr {$rx - 0.5}] -3 [expr {$rx + 0.5}] -2
 pin erd m3 -0.4 -3 0.4 -2
 
-# collectors dp and dn on Metal2
-foreach {name net} {Q1 dp Q2 dn} {
+# collectors dp and dn on Metal2, out to the side edges below the bus
+foreach {name net side} {Q1 dp -1 Q2 dn 1} {
     collector_tap $name 2.6 2
     lassign [span $name] e0 e1
-    lassign [local $name $e0 1.02 $e1 2.6] x0 y0 x1 y1
-    pin $net m2 $x0 $y0 $x1 $y1
+    lassign [local $name $e0 1.1 $e1 2.5] x0 y0 x1 y1
+    rect m2 [expr {$side * $edge}] $y0 [expr {$side > 0 ? $x0 : $x1}] $y1
+    pin $net m2 [expr {$side * $edge}] $y0 [expr {$side * ($edge - 1)}] $y1
 }
 
-# bases from the bottom edge
+# bases from the bottom edge, with Via1 along the whole bar
 set bottom [expr {$return0 - 0.6}]
 foreach {name net} {Q1 bdp Q2 bdn} {
-    base_tap $name -0.9 0.1 [expr {$bottom}]
+    base_plate $name 0 0
+    drect $name m2 -0.9 [expr {$bottom}] 0.1 -1.04
     lassign [local $name -0.9 0 0.1 0] x0 y0 x1 y1
-    pin $net m2 $x0 $bottom $x1 [expr {$bottom + 1}]
+    pin $net m2 $x0 $bottom $x1 [expr {$bottom + 0.5}]
 }
 
-# reference diode: collector and base joined on Metal1
+# reference diode: collector and base joined on Metal1, and out to the bottom
+# edge on Metal4 beside the resistors
 drect Q3 m1 -2.4 1.01 -0.9 1.25
 drect Q3 m1 -2.4 -1.26 -0.9 -1.02
 drect Q3 m1 -2.4 -1.26 -1.9 1.25
-pin refd m1 {*}[local Q3 -2.4 -0.5 -1.9 0.5]
+dstack Q3 1 4 -2.34 -0.4 -1.96 0.4
+drect Q3 m4 -2.4 [expr {$bottom}] -1.9 0.46
+pin refd m4 {*}[local Q3 -2.4 $bottom -1.9 [expr {$bottom + 0.5}]]
+nofill [expr {-$riser1 - 6.2}] $bottom [expr {$riser1 + 6.2}] $bus0
+nofill [expr {-$edge}] 1.1 $edge 2.5
 
 # Output stage
 # common-emitter collectors up to their own cascode's emitter on Metal3
@@ -302,35 +347,63 @@ foreach {name net} {Q4 mp Q5 mp2 Q6 mn Q7 mn2} {
     pin $net m3 {*}[local $name 4.0 5.0 9.0 6.0]
 }
 
-# bases of the output units: two lines below the row, fed at the units' inner
-# ends. bon runs on past its own taps as far as bop's and is drawn wider, to
-# make up for bop's longer taps, so that both bases carry the same capacitance.
-set bon_reach [expr {$c4 + 6.475 - 13.2 - 0.6}]
-foreach {net a b y0 y1} {bop Q4 Q5 13.3 13.6 bon Q6 Q7 15.7 16.5} {
-    foreach name [list $a $b] {
-        base_tap $name 13.2 13.5 [expr {$y0 - $ce}]
+# Bases of the output units
+#   Each bar has Via1 along its whole length into a Metal2 plate, which drops
+#   at both ends of the unit on Metal2 and Metal3 to one of two TopMetal1
+#   tracks below the row. bop leaves at the left edge on the lower track and
+#   bon at the right edge, also on the lower track. The nets change tracks at
+#   the axis (bop on a TopMetal1 jog, bon over it on a TopMetal2 bridge), so
+#   each side has one unit on a long drop and one on a short drop, and the
+#   two nets are mirror images but for the crossing: the same resistance and
+#   capacitance on both sides.
+set track_width 3.0
+set lower0 [expr {$bus1 + 0.76}]
+set lower1 [expr {$lower0 + $track_width}]
+set upper0 [expr {$lower1 + 4.0}]
+set upper1 [expr {$upper0 + $track_width}]
+set drop_top [expr {$ce - 2.0}]
+set drop 2.0
+foreach {name t0 t1} [list Q4 $lower0 $lower1 Q5 $upper0 $upper1 Q6 $upper0 $upper1 Q7 $lower0 $lower1] {
+    lassign [span $name] e0 e1
+    base_plate $name [expr {0.375 + $drop}] [expr {0.375 + $drop}]
+    foreach {lx0 lx1} [list [expr {$e0 - 0.375 - $drop}] [expr {$e0 - 0.375}] [expr {$e1 + 0.375}] [expr {$e1 + 0.375 + $drop}]] {
+        lassign [local $name $lx0 0 $lx1 0] x0 y0 x1
+        rect m2 $x0 $t0 $x1 $drop_top
+        stack 2 3 [expr {$x0 + 0.06}] [expr {$t0 + 0.06}] [expr {$x1 - 0.06}] [expr {$drop_top - 0.06}]
+        stack 3 5 [expr {$x0 + 0.06}] [expr {$t0 + 0.06}] [expr {$x1 - 0.06}] [expr {$t1 - 0.06}]
+        via via5 [expr {$x0 + 0.06}] [expr {$t0 + 0.35}] [expr {$x1 - 0.06}] [expr {$t1 - 0.35}]
     }
-    lassign [local $a 13.2 0 13.2 0] xa
-    lassign [local $b 13.2 0 13.2 0] xb
-    if {$net eq "bon"} {
-        set xa [expr {-$bon_reach}]
-        set xb $bon_reach
-    }
-    rect m2 $xa $y0 $xb $y1
-    pin $net m2 -0.5 $y0 0.5 $y1
 }
+lassign [local Q5 [expr {-0.925 - 0.375 - $drop}] 0 0 0] x0 y0 track_end
+rect m6 [expr {-$edge}] $lower0 1.0 $lower1
+rect m6 -1.0 $lower0 1.0 $upper1
+rect m6 -1.0 $upper0 $track_end $upper1
+rect m6 [expr {-$track_end}] $upper0 -2.64 $upper1
+rect m6 2.64 $lower0 $edge $lower1
+set middle [expr {($lower1 + $upper0) / 2.0}]
+rect m7 -5.0 [expr {$middle - 1.0}] -2.6 $upper1
+rect m7 -5.0 [expr {$middle - 1.0}] 5.0 [expr {$middle + 1.0}]
+rect m7 2.6 $lower0 5.0 [expr {$middle + 1.0}]
+via via6 -4.95 [expr {$upper0 + 0.5}] -3.05 [expr {$upper1 - 0.5}]
+via via6 3.05 [expr {$lower0 + 0.5}] 4.95 [expr {$lower1 - 0.5}]
+pin bop m6 [expr {-$edge}] $lower0 [expr {-$edge + 1}] $lower1
+pin bon m6 [expr {$edge - 1}] $lower0 $edge $lower1
+nofill [expr {-$edge}] [expr {$lower0 - 0.5}] $edge [expr {$ce + 3.0}]
 
-# cascode bases on the vcas line
-set vcas0 [expr {$ce + 3.75}]
-set vcas1 [expr {$ce + 4.05}]
+# Cascode bases
+#   the same Via1 rows and plates, each dropping on Metal2 at both ends and in
+#   the middle to the vcas line, which is labelled at both side edges
+set vcas0 [expr {$ce + 3.7}]
+set vcas1 [expr {$ce + 4.1}]
 foreach name {Q8 Q10 Q11 Q9} {
-    base_tap $name -0.7 -0.4 [expr {$vcas0 - $cas}]
+    base_plate $name 0 0 -1.44
+    foreach lx {-0.925 5.875 12.675} {
+        drect $name m2 $lx [expr {$vcas0 - $cas}] [expr {$lx + 1.2}] -1.04
+    }
 }
-lassign [local Q8 -0.7 0 -0.7 0] xa
-lassign [local Q9 -0.7 0 -0.7 0] xb
-rect m2 [expr {$xa - 1.5}] $vcas0 [expr {$xb + 1.5}] $vcas1
-pin vcas m2 [expr {$xa - 1.5}] $vcas0 [expr {$xa - 0.5}] $vcas1
-pin vcas m2 [expr {$xb + 0.5}] $vcas0 [expr {$xb + 1.5}] $vcas1
+rect m2 [expr {-$edge}] $vcas0 $edge $vcas1
+pin vcas m2 [expr {-$edge}] $vcas0 [expr {-$edge + 1}] $vcas1
+pin vcas m2 [expr {$edge - 1}] $vcas0 $edge $vcas1
 
 # cascode collectors: the collector bar widened on Metal1, then one small via
 # tower per emitter finger up to Metal5, with one TopVia1 each, under a
@@ -391,7 +464,11 @@ set r4high [expr {$r4 + 4.59}]
 rect m3 -0.4 [expr {$ce + 1.02}] 0.4 [expr {$r4low + 0.3}]
 rect m2 -0.3 [expr {$r4low - 0.25}] 0.3 [expr {$r4low + 0.25}]
 via via2 -0.12 [expr {$r4low - 0.12}] 0.12 [expr {$r4low + 0.12}]
-pin refo m3 -0.4 [expr {$ce + 2.5}] 0.4 [expr {$ce + 3.5}]
+
+# refo up to the top edge on Metal5, between the two collector exits
+stack 3 5 -0.34 [expr {$ce + 2.2}] 0.34 [expr {$ce + 3.2}]
+rect m5 -0.4 [expr {$ce + 2.14}] 0.4 $top
+pin refo m5 -0.4 [expr {$top - 0.5}] 0.4 $top
 
 # base bro from the upper end of R4 down on Metal4
 drect Q12 m1 -2.45 -1.6 -0.9 -1.02
@@ -403,6 +480,50 @@ rect m3 -0.3 [expr {$r4high - 0.25}] 0.3 [expr {$r4high + 0.25}]
 stack 2 4 -0.12 [expr {$r4high - 0.12}] 0.12 [expr {$r4high + 0.12}]
 pin bro m4 -2.45 [expr {$ce + 4}] -1.55 [expr {$ce + 5}]
 
+# Substrate ties
+#   every ring strapped on Metal1, the straps of a row joined across the
+#   gaps, and each row's straps tied to ground at its ends
+foreach {row y names} [list driver 0 {D1 Q1 Q3 Q2 D2} output $ce {D3 Q4 Q6 Q12 Q7 Q5 D4} cascode $cas {D5 Q8 Q10 Q11 Q9 D6}] {
+    foreach name $names {
+        ring_strap $name
+    }
+    lassign [ring_extent [lindex $names 0]] left
+    lassign [ring_extent [lindex $names end]] right
+    set left [expr {min($left, $right)}]
+    set right [expr {-$left}]
+    rect m1 $left [expr {$y - 3.13}] $right [expr {$y - 2.63}]
+    rect m1 $left [expr {$y + 3.08}] $right [expr {$y + 3.58}]
+    foreach name [list [lindex $names 0] [lindex $names end]] {
+        if {$row eq "output"} {
+            drect $name m3 2.0 -0.9 3.21 0.9
+        }
+        dstack $name 1 3 2.76 -0.7 3.04 0.7
+    }
+}
+
+# tie rows below the output row, into every emitter plate, and above the
+# cascode row, into the outer risers
+set tie_output [expr {$ce - 3.95}]
+set tie_left [expr {-$cdummy - 3.15}]
+tie_row $tie_left $tie_output [expr {-$tie_left}] [expr {$tie_output + 0.6}]
+foreach name {Q4 Q6 Q12 Q7 Q5} {
+    lassign [span $name] e0 e1
+    dstack $name 1 4 [expr {$e0 + 0.3}] [expr {$tie_output - $ce + 0.11}] [expr {$e1 - 0.3}] [expr {$tie_output - $ce + 0.49}]
+}
+foreach name {D3 D4} {
+    dstack $name 1 3 -0.7 [expr {$tie_output - $ce + 0.11}] 1.7 [expr {$tie_output - $ce + 0.49}]
+}
+set tie_cascode [expr {$cas + 4.2}]
+foreach side {-1 1} {
+    tie_row [expr {$side * 2.5}] $tie_cascode [expr {-$side * $tie_left}] [expr {$tie_cascode + 0.6}]
+}
+foreach side {-1 1} {
+    stack 1 3 [expr {$side * ($riser0 + 0.1)}] [expr {$tie_cascode + 0.11}] [expr {$side * ($cdummy + 3.0)}] [expr {$tie_cascode + 0.49}]
+}
+
+# fill exclusion over the collectors and their exits
+nofill [expr {-$edge}] [expr {$ce + 3.0}] $edge $top
+
 # cuts last
 foreach cut $vias {
     lassign $cut type x0 y0 x1 y1
@@ -411,5 +532,10 @@ foreach cut $vias {
 
 select top cell
 puts "core: [box values]"
+set out [open $build/core.nofill w]
+foreach area $nofill {
+    puts $out $area
+}
+close $out
 gds write $build/core.gds
 quit -noprompt
