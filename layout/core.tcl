@@ -158,7 +158,7 @@ proc dummy {name x y flip} {
 #   rows, bottom to top: driver (y = 0), common emitter (ce), cascode (cas)
 #   units are placed ABBA about x = 0, the right half flipped
 set gap 1.0
-set ce 26.7
+set ce 29.7
 set cas [expr {$ce + 8.2}]
 set half8 9.625
 set half4 5.925
@@ -303,13 +303,16 @@ pin edp m3 [expr {-$rx - 0.5}] -3 [expr {-$rx + 0.5}] -2
 pin edn m3 [expr {$rx - 0.5}] -3 [expr {$rx + 0.5}] -2
 pin erd m3 -0.4 -3 0.4 -2
 
-# collectors dp and dn on Metal2, out to the side edges below the bus
+# collectors dp and dn up to TopMetal1 and out to the side edges over the
+# bus, where they see far less capacitance than on Metal2 below it
 foreach {name net side} {Q1 dp -1 Q2 dn 1} {
     collector_tap $name 2.6 2
     lassign [span $name] e0 e1
-    lassign [local $name $e0 1.1 $e1 2.5] x0 y0 x1 y1
-    rect m2 [expr {$side * $edge}] $y0 [expr {$side > 0 ? $x0 : $x1}] $y1
-    pin $net m2 [expr {$side * $edge}] $y0 [expr {$side * ($edge - 1)}] $y1
+    dstack $name 2 5 [expr {$e0 + 0.06}] 1.08 [expr {$e0 + 1.6}] 1.7
+    dvia $name via5 [expr {$e0 + 0.06}] 1.08 [expr {$e0 + 1.6}] 1.7
+    lassign [local $name [expr {$e0 - 0.3}] 0.41 [expr {$e0 + 1.95}] 2.05] x0 y0 x1 y1
+    rect m6 [expr {$side * $edge}] $y0 [expr {$side > 0 ? $x0 : $x1}] $y1
+    pin $net m6 [expr {$side * $edge}] $y0 [expr {$side * ($edge - 1)}] $y1
 }
 
 # bases from the bottom edge, with Via1 along the whole bar
@@ -356,20 +359,20 @@ foreach {name net} {Q4 mp Q5 mp2 Q6 mn Q7 mn2} {
 #   each side has one unit on a long drop and one on a short drop, and the
 #   two nets are mirror images but for the crossing: the same resistance and
 #   capacitance on both sides.
-set track_width 3.0
-set lower0 [expr {$bus1 + 0.76}]
+set track_width 2.0
+set lower0 [expr {$bus1 + 3.76}]
 set lower1 [expr {$lower0 + $track_width}]
-set upper0 [expr {$lower1 + 4.0}]
+set upper0 [expr {$lower1 + 6.0}]
 set upper1 [expr {$upper0 + $track_width}]
-set drop_top [expr {$ce - 2.0}]
-set drop 2.0
+set drop_top [expr {$ce - 1.44}]
+set drop 1.0
 foreach {name t0 t1} [list Q4 $lower0 $lower1 Q5 $upper0 $upper1 Q6 $upper0 $upper1 Q7 $lower0 $lower1] {
     lassign [span $name] e0 e1
-    base_plate $name [expr {0.375 + $drop}] [expr {0.375 + $drop}]
+    base_plate $name [expr {0.375 + $drop}] [expr {0.375 + $drop}] -1.44
     foreach {lx0 lx1} [list [expr {$e0 - 0.375 - $drop}] [expr {$e0 - 0.375}] [expr {$e1 + 0.375}] [expr {$e1 + 0.375 + $drop}]] {
         lassign [local $name $lx0 0 $lx1 0] x0 y0 x1
         rect m2 $x0 $t0 $x1 $drop_top
-        stack 2 3 [expr {$x0 + 0.06}] [expr {$t0 + 0.06}] [expr {$x1 - 0.06}] [expr {$drop_top - 0.06}]
+        via via2 [expr {$x0 + 0.06}] [expr {$t0 + 0.06}] [expr {$x1 - 0.06}] [expr {$t1 - 0.06}]
         stack 3 5 [expr {$x0 + 0.06}] [expr {$t0 + 0.06}] [expr {$x1 - 0.06}] [expr {$t1 - 0.06}]
         via via5 [expr {$x0 + 0.06}] [expr {$t0 + 0.35}] [expr {$x1 - 0.06}] [expr {$t1 - 0.35}]
     }
@@ -381,24 +384,33 @@ rect m6 -1.0 $upper0 $track_end $upper1
 rect m6 [expr {-$track_end}] $upper0 -2.64 $upper1
 rect m6 2.64 $lower0 $edge $lower1
 set middle [expr {($lower1 + $upper0) / 2.0}]
-rect m7 -5.0 [expr {$middle - 1.0}] -2.6 $upper1
-rect m7 -5.0 [expr {$middle - 1.0}] 5.0 [expr {$middle + 1.0}]
-rect m7 2.6 $lower0 5.0 [expr {$middle + 1.0}]
-via via6 -4.95 [expr {$upper0 + 0.5}] -3.05 [expr {$upper1 - 0.5}]
-via via6 3.05 [expr {$lower0 + 0.5}] 4.95 [expr {$lower1 - 0.5}]
+set upper [expr {($upper0 + $upper1) / 2.0}]
+set lower [expr {($lower0 + $lower1) / 2.0}]
+rect m6 -5.4 [expr {$upper - 1.4}] -2.64 [expr {$upper + 1.4}]
+rect m6 2.64 [expr {$lower - 1.4}] 5.4 [expr {$lower + 1.4}]
+rect m7 -5.45 [expr {$middle - 1.0}] -2.6 [expr {$upper + 1.45}]
+rect m7 -5.45 [expr {$middle - 1.0}] 5.45 [expr {$middle + 1.0}]
+rect m7 2.6 [expr {$lower - 1.45}] 5.45 [expr {$middle + 1.0}]
+via via6 -4.95 [expr {$upper - 0.95}] -3.05 [expr {$upper + 0.95}]
+via via6 3.05 [expr {$lower - 0.95}] 4.95 [expr {$lower + 0.95}]
 pin bop m6 [expr {-$edge}] $lower0 [expr {-$edge + 1}] $lower1
 pin bon m6 [expr {$edge - 1}] $lower0 $edge $lower1
 nofill [expr {-$edge}] [expr {$lower0 - 0.5}] $edge [expr {$ce + 3.0}]
 
 # Cascode bases
-#   the same Via1 rows and plates, each dropping on Metal2 at both ends and in
-#   the middle to the vcas line, which is labelled at both side edges
-set vcas0 [expr {$ce + 3.7}]
-set vcas1 [expr {$ce + 4.1}]
+#   Via1 over 2 um at each end of the bar, each group dropping on Metal2 to
+#   the vcas line, which is labelled at both side edges. Vias along the whole
+#   bar would put a Metal2 strip under the collector strap above, which added
+#   3 fF between vcas and each middle node.
+set vcas0 [expr {$ce + 3.75}]
+set vcas1 [expr {$ce + 4.05}]
 foreach name {Q8 Q10 Q11 Q9} {
-    base_plate $name 0 0 -1.44
-    foreach lx {-0.925 5.875 12.675} {
-        drect $name m2 $lx [expr {$vcas0 - $cas}] [expr {$lx + 1.2}] -1.04
+    foreach {lx0 lx1} {-0.925 1.075 11.875 13.875} {
+        drect $name m2 $lx0 -1.24 $lx1 -1.04
+        lappend ::vias [list via1 {*}[local $name [expr {$lx0 + 0.025}] -1.24 [expr {$lx1 - 0.025}] -1.04]]
+    }
+    foreach lx {-0.925 13.475} {
+        drect $name m2 $lx [expr {$vcas0 - $cas}] [expr {$lx + 0.4}] -1.04
     }
 }
 rect m2 [expr {-$edge}] $vcas0 $edge $vcas1
