@@ -311,8 +311,9 @@ foreach {name net side} {Q1 dp -1 Q2 dn 1} {
     dstack $name 2 5 [expr {$e0 + 0.06}] 1.08 [expr {$e0 + 1.6}] 1.7
     dvia $name via5 [expr {$e0 + 0.06}] 1.08 [expr {$e0 + 1.6}] 1.7
     lassign [local $name [expr {$e0 - 0.3}] 0.41 [expr {$e0 + 1.95}] 2.05] x0 y0 x1 y1
-    rect m6 [expr {$side * $edge}] $y0 [expr {$side > 0 ? $x0 : $x1}] $y1
-    pin $net m6 [expr {$side * $edge}] $y0 [expr {$side * ($edge - 1)}] $y1
+    rect m6 $x0 $y0 $x1 $y1
+    rect m6 [expr {$side * $edge}] -1.2 [expr {$side > 0 ? $x0 : $x1}] 0.44
+    pin $net m6 [expr {$side * $edge}] -1.2 [expr {$side * ($edge - 1)}] 0.44
 }
 
 # bases from the bottom edge, with Via1 along the whole bar
@@ -359,7 +360,7 @@ foreach {name net} {Q4 mp Q5 mp2 Q6 mn Q7 mn2} {
 #   each side has one unit on a long drop and one on a short drop, and the
 #   two nets are mirror images but for the crossing: the same resistance and
 #   capacitance on both sides.
-set track_width 2.0
+set track_width 1.64
 set lower0 [expr {$bus1 + 3.76}]
 set lower1 [expr {$lower0 + $track_width}]
 set upper0 [expr {$lower1 + 6.0}]
@@ -368,10 +369,17 @@ set drop_top [expr {$ce - 1.44}]
 set drop 1.0
 foreach {name t0 t1} [list Q4 $lower0 $lower1 Q5 $upper0 $upper1 Q6 $upper0 $upper1 Q7 $lower0 $lower1] {
     lassign [span $name] e0 e1
-    base_plate $name [expr {0.375 + $drop}] [expr {0.375 + $drop}] -1.44
-    foreach {lx0 lx1} [list [expr {$e0 - 0.375 - $drop}] [expr {$e0 - 0.375}] [expr {$e1 + 0.375}] [expr {$e1 + 0.375 + $drop}]] {
+    base_plate $name 0 0 -1.24
+    drect $name m2 [expr {$e0 - 0.375 - $drop}] -1.44 $e0 -1.04
+    drect $name m2 $e1 -1.44 [expr {$e1 + 0.375 + $drop}] -1.04
+    foreach {lx0 lx1 pad0 pad1} [list [expr {$e0 - 0.375 - $drop}] [expr {$e0 - 0.375}] [expr {$e0 - 1.375 - $drop}] [expr {$e0 - 0.375}] \
+                                      [expr {$e1 + 0.375}] [expr {$e1 + 0.375 + $drop}] [expr {$e1 + 0.375}] [expr {$e1 + 1.375 + $drop}]] {
         lassign [local $name $lx0 0 $lx1 0] x0 y0 x1
         rect m2 $x0 $t0 $x1 $drop_top
+
+        # the via pad at the track is widened away from the unit, for two TopVia1
+        lassign [local $name $pad0 0 $pad1 0] x0 y0 x1
+        rect m2 $x0 $t0 $x1 $t1
         via via2 [expr {$x0 + 0.06}] [expr {$t0 + 0.06}] [expr {$x1 - 0.06}] [expr {$t1 - 0.06}]
         stack 3 5 [expr {$x0 + 0.06}] [expr {$t0 + 0.06}] [expr {$x1 - 0.06}] [expr {$t1 - 0.06}]
         via via5 [expr {$x0 + 0.06}] [expr {$t0 + 0.35}] [expr {$x1 - 0.06}] [expr {$t1 - 0.35}]
@@ -441,7 +449,7 @@ foreach name {Q8 Q10 Q11 Q9} {
 #   wide for the peak current of two units.
 set cpbus0 [expr {$cas + 4.0}]
 set cpbus1 [expr {$cpbus0 + 2.0}]
-set top [expr {$cas + 18.0}]
+set top [expr {$cas + 13.0}]
 set exit0 2.6
 set exit1 5.4
 
