@@ -217,3 +217,24 @@ pin rises to vdd and the row reads 173 to 174 %, and with the pull-down it
 reads 0.07 to 0.16 %, at tt, slow_cold and fast_hot. The no_iref bench had
 the same blind spot and now leaks 10 nA into ``iref``.
 
+
+Low-range gain after the core's redraw
+--------------------------------------
+
+The first redraw for the base wiring, substrate ties and edge ports (W5 to
+W7 of the design review) passed DRC, LVS and core_function, but
+``signoff sim signoff/thimble.toml sp_low --corner slow_cold`` of 2026-12-22
+gave 7.28 dB of gain_band_low at 85 C against the 8 dB limit (9.63 dB on the
+earlier core). The gain fell at the top of the band, 7.7 dB at 30 GHz, and
+the extraction showed why: the base nets had grown from 11.2 to 48.8 fF,
+with 6.8 fF between bop and bon, and dp and dn from 3.9 to 12.4 fF. The
+TopMetal1 base tracks and the routes of dp and dn to the side edges had
+lowered the interstage's resonance.
+
+The drawing was retuned without changing a limit or another cell. The base
+tracks were narrowed to the TopMetal1 minimum and moved further from the
+ground bus and from each other, each drop became a single Metal2 line, the
+cascode bases took their Via1 at the ends of the bar instead of along a
+strip under the collector strap, and dp and dn were lifted to TopMetal1 and
+moved away from the ground bus. The base nets now carry 35.8 and 36.1 fF,
+dp and dn 9.4 fF, and the same command gives 8.14 dB.

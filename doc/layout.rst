@@ -3,21 +3,22 @@ Core layout
 
 The core (``xschem/core.sch``) is the only drawn block of thimble. It holds
 the driver pair, the output and cascode units, their two reference diodes
-and four resistors, 108 x 76.5 um in all. The other blocks stay schematic.
+and four resistors, 108 x 82.5 um in all. The other blocks stay schematic.
 You build the layout with ``make layout``, which writes
-``build/layout/core.gds`` in three steps:
+``build/layout/core.gds`` in four steps:
 
 1. ``layout/pcells.py`` (run under ``$PYTHON_EXE``) writes the kit's KLayout
    PCell npn13G2 for Nx = 1, 4 and 8, one PCell per process.
 2. ``layout/core.tcl`` (run by Magic) reads those cells with
    ``gds readonly true``, draws the resistors with Magic's IHP generators
-   (``bar 0``, no guard ring), places and wires everything, and writes the
-   GDS.
+   (``bar 0``, no guard ring), places and wires everything, writes the GDS
+   and lists the fill-exclusion areas in ``build/layout/core.nofill``.
 3. ``layout/extblock.py`` adds EXTBlock (111/0) over the rppd, because Magic
    leaves it out of the GDS (Rppd.d).
+4. ``layout/nofill.py`` draws those areas on NoMetFiller (160/0).
 
 ``layout/plot.py`` draws ``doc/core_layout.png`` from the GDS. The picture
-below was drawn on 2026-12-21 from the GDS of ``make layout`` of the same
+below was drawn on 2026-12-22 from the GDS of ``make layout`` of the same
 day.
 
 .. image:: core_layout.png
@@ -27,14 +28,19 @@ Floorplan and matching
 ----------------------
 
 The core is symmetric about the vertical axis, and every device on the
-right of the axis is the mirror image of its partner on the left. Inputs
-enter at the bottom and the collectors leave at the top on TopMetal2.
+right of the axis is the mirror image of its partner on the left. The
+driver is at the bottom, the output and cascode rows above the ground bus,
+and the collectors leave at the top on TopMetal2.
 
 ===============  ==============================================================
 Row              Devices, left to right
 ===============  ==============================================================
+tie row          substrate contacts above the cascode row
 cascode          dummy, Q8 (cp), Q10 (cn), R4, Q11 (cn), Q9 (cp), dummy
 common emitter   dummy, Q4 (p), Q6 (n), Q12, Q7 (n), Q5 (p), dummy
+tie row          substrate contacts below the common-emitter row
+base tracks      two TopMetal1 tracks for bop and bon
+ground bus       Metal3 to Metal5, with a row of substrate contacts under it
 driver           dummy, Q1, Q3, Q2, dummy
 resistors        R1, R3, R2, each below its own driver device
 ===============  ==============================================================
@@ -51,28 +57,113 @@ node (mp and mp2 on the p side, mn and mn2 on the n side). The two stacks of
 a side are joined only at their bases and collectors. This keeps every
 npn13G2 alone on its nets, which is what lets the extraction keep the
 schematic's names Q1 to Q12, so that probes such as
-``@q.xdut.xcore.xq4.qnpn13g2[ic]`` work on the extracted core.
+``@q.xdut.xcore.xq4.qnpn13g2[ic]`` work on the extracted core. The four
+resistors are extracted as ``x0`` to ``x3`` (R4, R1, R2 and R3 in the
+netlist of ``signoff sim`` of 2026-12-22), and ``benches/overdrive.spice``
+saves the body current of all four.
 
-The ABBA row puts the p units outside the n units, so every p-side
-connection is longer than its n-side partner. Two lines are added to make
-the partners carry the same capacitance:
-
-- The base line bon runs on past its own taps as far as the taps of bop and
-  is drawn 0.8 um wide against 0.3 um, which makes up for the longer taps of
-  bop.
-- The cn exit carries a 40 um TopMetal2 stub along the top edge, which
-  stands in for the cp bus across the row.
-
-Ground
-------
+Ground and substrate ties
+-------------------------
 
 The emitters of the output units drop on Metal4 plates as wide as the
 device into a ground bus between the driver and output rows. The bus is
 Metal3, Metal4 and Metal5 in parallel, 8.4 um high and tied through Via3 and
-Via4 arrays. A row of substrate ties runs under the bus, and the bus
-carries the ``gnd`` label at both ends. The driver's emitter resistors
-return through a Metal3 line below them and two risers outside the driver
-row. The cascode dummies reach the bus through risers at the outer edges.
+Via4 arrays, and it carries the ``gnd`` label at both side edges. The
+driver's emitter resistors return through a Metal3 line below them and two
+risers outside the driver row. Two outer Metal3 risers join the bus to the
+dummies of the upper rows and to the upper tie row.
+
+Every npn13G2's p+ ring has contacts on all four sides under a 0.5 um Metal1
+strap (160 contacts on an Nx=8 unit). The straps of a row are joined
+across the 1 um gaps between the rings, and each row's straps reach ground through Via1 and Via2 at both
+ends, into the dummies' plates or the outer risers. Three rows of substrate
+contacts are strapped on Metal1 to gnd:
+
+- under the ground bus, as before,
+- below the common-emitter row (299 contacts), tied up into every emitter
+  plate,
+- above the cascode row (284 contacts, open over R4), tied into the outer
+  risers.
+
+Base wiring
+-----------
+
+Every output base bar has Via1 along its whole length (36 cuts on an Nx=8
+unit) into a Metal2 strip, which runs on past both ends of the unit. From
+each end a 1 um Metal2 drop runs down to one of two TopMetal1 tracks below
+the row and lands through 16 cuts of Via2, Via3 and Via4 each and two
+TopVia1. Each bar is so fed from both ends. bop leaves at the left edge and
+bon at the right edge, both on the lower track. At the axis the nets change
+tracks, bop on a TopMetal1 jog and bon over it on a TopMetal2 bridge with one
+TopVia2 at each end. Each side then has one unit on the lower track with long
+drops (Q4, Q7) and one on the upper track with short drops (Q5, Q6), and the
+two nets are mirror images of each other but for the crossing. The upper
+bon track runs on past Q6 as far as the bop track reaches past Q5, so that
+both nets carry the same metal.
+
+The table gives the resistance from each port to a unit's base bar, from
+the kit's sheet resistances (88 mohm/sq on Metal2, 18 mohm/sq on TopMetal1,
+11 mohm/sq on TopMetal2). It leaves out the vias, whose counts are given
+above, and the bar itself. The two sides differ by 0.02 ohm, against 8 ohm
+of Metal2 on bop and about 1 ohm on bon on the earlier core.
+
+========  ==========  ======================  ==========  ===========
+Unit      Side        Track to the two drops  Drop        Unit (ohm)
+========  ==========  ======================  ==========  ===========
+Q4        bop         0.13 and 0.31 ohm       1.03 ohm    0.62
+Q5        bop         0.94 and 1.13 ohm       0.35 ohm    0.69
+Q6        bon         0.64 and 0.82 ohm       0.35 ohm    0.54
+Q7        bon         0.35 and 0.53 ohm       1.03 ohm    0.73
+========  ==========  ======================  ==========  ===========
+
+Taking the two units of a side in parallel gives 0.33 ohm for bop and 0.31
+ohm for bon.
+
+Each cascode base bar has five Via1 at each end into a short Metal2 strip
+with a 0.4 um Metal2 drop to the ``vcas`` line, 0.75 ohm a drop. Vias along
+the whole bar would need a Metal2 strip under the collector strap of the
+unit below, which added 3 fF between ``vcas`` and each middle node. The
+``vcas`` line is Metal2, 0.3 um wide, and runs between the two rows from edge
+to edge. Each driver base bar has 18 Via1 into a Metal2 strip and leaves at
+the bottom edge.
+
+Ports
+-----
+
+Every port is labelled on a stub of metal that reaches the cell boundary,
+and no label lies under another metal. Positions are in um, with the origin
+at the centre of the driver reference Q3.
+
+========  ==========  ============  ===============================
+Port      Layer       Edge          Position
+========  ==========  ============  ===============================
+bdp       Metal2      bottom        x = -13.75 to -12.75
+bdn       Metal2      bottom        x = 12.75 to 13.75
+dp        TopMetal1   left          y = -1.20 to 0.44
+dn        TopMetal1   right         y = -1.20 to 0.44
+bop       TopMetal1   left          y = 14.96 to 16.60
+bon       TopMetal1   right         y = 14.96 to 16.60
+cp        TopMetal2   top           x = -5.4 to -2.6
+cn        TopMetal2   top           x = 2.6 to 5.4
+vcas      Metal2      left, right   y = 33.45 to 33.75
+refd      Metal4      bottom        x = -2.4 to -1.9
+refo      Metal5      top           x = -0.4 to 0.4
+gnd       Metal5      left, right   y = 2.8 to 11.2 (bus of Metal3 to Metal5)
+========  ==========  ============  ===============================
+
+The cell spans x = -54 to 54 and y = -31.63 to 50.9. dp and dn rise from the
+collector on a short via stack and run to the edge on TopMetal1 below the
+ground bus, where they carry less capacitance than on Metal2.
+
+Fill exclusion
+--------------
+
+NoMetFiller (160/0) covers the driver, the dp and dn routes, the base
+tracks, the output and cascode rows and the collector exits, 6,180 um2 in
+all. The kit's metal and top-metal fillers both keep clear of it. The
+per-layer nofill datatypes (8/23 to 134/23) are not drawn: Magic reads them
+as obstructions and then extracts far less capacitance under them (67 fF in
+all instead of 288 fF on a trial GDS).
 
 Driver resistors
 ----------------
@@ -81,12 +172,10 @@ The driver emitter resistors R1 and R2 are rsil 4 by 20 um and the
 reference emitter resistor R3 is rsil 1 by 20 um. They have as many squares
 as the 2 by 10 um and 0.5 by 10 um of the first cut, so R3 stays four times
 R1, and each end is twice as wide for its contacts. Each end has two rows of
-contacts, drawn by
-the generator with ``end_contact_size 0.5`` and ``res_to_endcont 0.37``,
-because one row across 4 um holds only 11 contacts (3.3 mA), less than the
-driver's average current. Two rows of Via1 in the parent cell take each end
-to its Metal2 landing (the generator's own Via1 are turned off with
-``vias 0``).
+contacts, drawn by the generator with ``end_contact_size 0.5`` and
+``res_to_endcont 0.37``, because one row across 4 um holds only 11 contacts
+(3.3 mA), less than the driver's average current. Two rows of Via1 in the
+parent cell take each end to its Metal2 landing.
 
 The outer row of contacts is fed through 0.34 um more of the resistor's
 head, so it carries less than half of the current. Taking each row's
@@ -94,32 +183,25 @@ contacts in parallel, with 8 to 20 ohm a contact on poly (SG13G2 Process
 Specification, section 2.14), and 7 ohm a square of rsil between the rows,
 the inner row carries 57 to 65 % of an end's current.
 
-Wiring of the output stage
---------------------------
+Collectors
+----------
 
 Each common-emitter collector bar is widened on Metal1 and taken to a
 Metal3 strap, as wide as the device, that lands on the emitter of the
-cascode above it. The cascode bases are fed from the ``vcas`` line, which
-runs between the two rows and is labelled at both ends, where the bias
-block's decoupling joins it. The output bases are fed by two Metal2 lines
-below the output row, bop 2.1 um below bon.
-
-Each cascode collector bar is widened on Metal1 and taken up by eight small
-via towers, one per emitter finger, with three cuts on each level up to
-Metal5 and one TopVia1, to a TopMetal1 plate over the device. Towers are
-used rather than strips along the whole device on every level, because the
-edges of those strips carried most of the collector's capacitance.
-
-The collectors are joined as follows:
+cascode above it. Each cascode collector bar is widened on Metal1 and taken
+up by eight small via towers, one per emitter finger, with three cuts on
+each level up to Metal5 and one TopVia1, to a TopMetal1 plate over the
+device. Towers are used rather than strips along the whole device, because
+the edges of those strips carried most of the collector's capacitance.
 
 - cp: two TopVia2 at the inner end of each cp unit, TopMetal2 risers and a
   TopMetal2 bus just above the row.
 - cn: the TopMetal1 plates of its two units are joined across the centre. cn
   rises on TopMetal1 under the cp bus and changes to TopMetal2 through two
-  TopVia2 just above it.
+  TopVia2 just above it. A 40 um TopMetal2 stub along the top edge stands in
+  for the longer cp bus.
 
-Both exits are 2.8 um wide and leave at the top edge, cp left of the axis
-and cn right of it.
+Both exits are 2.8 um wide and leave at the top edge.
 
 Current density
 ---------------
@@ -130,23 +212,26 @@ on Metal2 to Metal5, 15 mA/um on TopMetal1, 16 mA/um on TopMetal2, 0.3 mA
 per contact, 0.4 mA per Via1 to Via4, 1.4 mA per TopVia1 and 10 mA per
 TopVia2. The rsil itself is limited only by its contacts (section 2.7).
 
-The design currents are below, as averages over whole cycles at 26 GHz.
-Those at -3 dBm drive come from ``signoff run signoff/core.toml`` of
-2026-12-21 (the figures ``ic_unit_core_qN_ma`` of its ``large_26g`` runs,
-times Nx), those at +3 dBm from ``signoff sim signoff/thimble.toml
-soa_overdrive --samples 0`` of 2026-12-21 at slow_cold and fast_hot.
+The design currents are below, as averages over whole cycles. Those at
+-3 dBm drive and 26 GHz come from ``signoff run signoff/core.toml`` of
+2026-12-22 (the figures ``ic_unit_core_qN_ma`` of its ``large_26g`` runs at
+tt, slow_cold and fast_hot, times Nx), those at +3 dBm and 26 GHz from
+``signoff sim signoff/thimble.toml soa_overdrive --corner CORNER`` of
+2026-12-22 at the same three corners.
 
 =======================  ==================  ==================
 Device                   -3 dBm drive        +3 dBm drive
 =======================  ==================  ==================
 driver Q1, Q2            3.7 to 3.9 mA       4.6 to 4.7 mA
 driver reference Q3      0.87 to 0.90 mA     0.86 to 0.89 mA
-output unit, each        6.7 to 7.2 mA       7.6 to 8.7 mA
+output unit, each        7.2 to 7.5 mA       8.6 to 9.4 mA
 =======================  ==================  ==================
 
 Every path is held to the larger average, because the limits are
 electromigration limits. Lines and straps are also at least as wide as
-design peaks of 12 mA a driver and 20 mA an output unit need.
+design peaks of 12 mA a driver and 20 mA an output unit need. The cut counts
+were counted in ``build/layout/core.gds`` of 2026-12-22 and are those of
+the earlier core, whose collector, emitter and resistor paths were kept.
 
 ==========================================  ====================  =============  =============
 Path                                        Drawn                 Holds          Must carry
@@ -159,86 +244,102 @@ driver emitter strap (Metal3)               6.1 um                12.2 mA       
 driver return line and risers (Metal3)      6.2 um                12.4 mA        4.7 mA
 R3 contacts, each end                       2 rows of 3           1.4 mA         0.9 mA
 R3 Via1 and Via2, each end                  4, 9                  1.6 mA         0.9 mA
-output emitter plate (Metal4), each unit    14.8 um               29.6 mA        8.7 mA
-output emitter Via2 and Via3, each unit     72 + 72               28.8 mA        8.7 mA
-ground bus, Metal3 to Metal5 in parallel    3 x 8.4 um            50 mA          17.5 mA
-collector strap to cascode (Metal3)         14.8 um               29.6 mA        8.7 mA
-its Via1 and Via2 on the collector bar      93 + 93               37 mA          8.7 mA
-its Via2 on the cascode emitter             72                    28.8 mA        8.7 mA
-cascode collector Via1 to Via4, each level  24 (8 towers of 3)    9.6 mA         8.7 mA
-cascode collector TopVia1                   8                     11.2 mA        8.7 mA
-cascode collector plate (TopMetal1)         1.64 um               24.6 mA        8.7 mA
-cp TopVia2, each unit                       2                     20 mA          8.7 mA
-cp risers and bus (TopMetal2)               2 um                  32 mA          8.7 mA
-cn join (TopMetal1)                         1.64 um               24.6 mA        8.7 mA
-cn TopVia2 at the exit                      2                     20 mA          17.5 mA
-exits (TopMetal2, cn riser TopMetal1)       2.8 um                42 mA          17.5 mA
+output emitter plate (Metal4), each unit    14.8 um               29.6 mA        9.4 mA
+output emitter Via2 and Via3, each unit     72 + 72               28.8 mA        9.4 mA
+ground bus, Metal3 to Metal5 in parallel    3 x 8.4 um            50 mA          18.8 mA
+collector strap to cascode (Metal3)         14.8 um               29.6 mA        9.4 mA
+its Via1 and Via2 on the collector bar      93 + 93               37 mA          9.4 mA
+its Via2 on the cascode emitter             72                    28.8 mA        9.4 mA
+cascode collector Via1 to Via4, each level  24 (8 towers of 3)    9.6 mA         9.4 mA
+cascode collector TopVia1                   8                     11.2 mA        9.4 mA
+cascode collector plate (TopMetal1)         1.64 um               24.6 mA        9.4 mA
+cp TopVia2, each unit                       2                     20 mA          9.4 mA
+cp risers and bus (TopMetal2)               2 um                  32 mA          9.4 mA
+cn join (TopMetal1)                         1.64 um               24.6 mA        9.4 mA
+cn TopVia2 at the exit                      2                     20 mA          18.8 mA
+exits (TopMetal2, cn riser TopMetal1)       2.8 um                42 mA          18.8 mA
 ==========================================  ====================  =============  =============
 
 The ground bus is sized as if the two units of one half of the row left at
 one end. "Holds" for the contacts is the end's current at which the busiest
 contact of the inner row reaches 0.3 mA, with the inner row's share at 65 %.
-The cut counts were counted in ``build/layout/core.gds``. The cascode
-collector path has the least margin (10 % at +3 dBm), because every extra
-cut and strip there adds capacitance to the collector.
+The base, ``vcas`` and substrate paths carry base currents of tens of
+microamperes, far below every limit.
 
 Extracted wiring capacitance
 ----------------------------
 
-``signoff extract signoff/core.toml core`` of 2026-12-21 gives the table
+``signoff extract signoff/core.toml core`` of 2026-12-22 gives the table
 below, each net's figure being the sum of the capacitors in
 ``build/extracted/core.spice`` that name the net. The figures include the
-metal inside the npn13G2 PCells, which Magic extracts as wiring too (2.3 fF
-on the collector of a bare Nx=8 unit). Every partner pair matches within
-0.1 fF.
+metal inside the npn13G2 PCells, which Magic extracts as wiring too. Every
+partner pair matches within 0.3 fF.
 
 =======  ==========  ==========  =======================================
 Net      Total (fF)  To gnd      Largest coupling
 =======  ==========  ==========  =======================================
-bdp      5.27        3.71        edp 1.21
-bdn      5.27        3.71        edn 1.21
-dp       3.89        1.86        edp 1.96
-dn       3.89        1.86        edn 1.96
-bop      11.20       9.62        bon 1.31
-bon      11.27       9.41        bop 1.31
-mp       15.30       8.46        vcas 3.67, cp 2.95
-mn       15.38       8.40        vcas 3.67, cn 2.88
-mp2      15.30       8.46        vcas 3.67, cp 2.95
-mn2      15.34       8.40        vcas 3.67, cn 2.88
-cp       20.43       12.18       mp and mp2 2.95 each, cn 1.79
-cn       20.44       12.34       mn and mn2 2.88 each, cp 1.79
-vcas     22.96       7.28        mp, mp2, mn, mn2 3.67 each
-refo     1.70        1.26        vcas 0.21
-bro      2.74        2.07        cn 0.22
+bdp      7.36        3.98        edp 2.97
+bdn      7.36        3.98        edn 2.97
+dp       9.38        7.02        edp 2.23
+dn       9.38        7.03        edn 2.23
+bop      35.81       31.83       bon 3.58
+bon      36.11       32.11       bop 3.58
+mp       17.16       9.60        vcas 4.36, cp 2.95
+mn       17.25       9.55        vcas 4.36, cn 2.88
+mp2      17.16       9.60        vcas 4.36, cp 2.95
+mn2      17.22       9.55        vcas 4.36, cn 2.88
+cp       20.62       11.65       mp and mp2 2.95 each, cn 2.42
+cn       20.88       11.81       mn and mn2 2.88 each, cp 2.42
+vcas     32.02       13.60       mp, mp2, mn, mn2 4.36 each
+refd     4.13        3.41        erd 0.50
+refo     3.87        2.54        bro 0.44, cn 0.39
+bro      3.15        2.28        refo 0.44, cn 0.20
 =======  ==========  ==========  =======================================
 
-``signoff run signoff/core.toml`` of 2026-12-21 ends in SIGNOFF PASS with
-``core.wiring_fF`` = 168.50 fF, the sum of every wiring capacitor in the
-extracted core, and ``core.area_um2`` = 8266.3. The whole circuit with the
-extracted core gives 11.79 dBm at tt, 10.92 dBm at slow_cold and 12.62 dBm at
-fast_hot at -3 dBm drive and 26 GHz (row ``core_function``, at least 5 dBm).
+``signoff run signoff/core.toml`` of 2026-12-22 ends in SIGNOFF PASS with
+``core.wiring_fF`` = 249.88 fF, the sum of every wiring capacitor in the
+extracted core, and ``core.area_um2`` = 8913.2. The whole circuit with the
+extracted core gives 11.73 dBm at tt, 11.01 dBm at slow_cold and 12.25 dBm
+at fast_hot at -3 dBm drive and 26 GHz (row ``core_function``, at least
+5 dBm).
 
 Layout fault
 ------------
 
 ``tests/faults/core_collector_m1.patch`` draws both collector buses on
 Metal1 under the ground bus, one on each side of the substrate-tie strap,
-instead of on TopMetal2 and TopMetal1 above the cascode row. DRC and LVS
-still pass. ``signoff extract signoff/core.toml core`` on a patched copy of
-the tree, of 2026-12-21, gives cp 57.66 fF and cn 58.00 fF, 37.2 and 37.6 fF
-more than the table above, and no other net moves by more than 0.4 fF. On
-that copy, ``signoff sim signoff/thimble.toml sp_low --corner slow_cold
---samples 0`` gives ``gain_min_db`` = 7.08 dB at 85 C, against 9.63 dB on an
-unpatched copy, so the row ``gain_band_low`` (at least 8 dB) fails.
+instead of on TopMetal2 and TopMetal1 above the cascode row. Each unit's
+collector leaves on Metal2 toward the nearer side edge and drops to its bus
+on Metal1 just inside the edge, clear of the ring straps and tie rows. DRC
+and LVS still pass. ``signoff extract signoff/core.toml core`` on a patched
+copy of the tree, of 2026-12-22, gives cp 69.18 fF and cn 82.41 fF, 48.6
+and 61.5 fF more than the table above. On that copy, ``signoff sim
+signoff/thimble.toml sp_low --corner slow_cold`` gives ``gain_min_db`` =
+3.66 dB at 85 C, against 8.14 dB on the unpatched tree, so the row
+``gain_band_low`` (at least 8 dB) fails.
 
 Known limits
 ------------
 
-The collectors cp and cn carry 20.4 fF against the 15 fF that the design
-budget allows and the 10 fF that the schematic assumed. Most of it is the
-cascode units' own collector metal, the rest the buses, the exits and the cn
-stub. The collector choke must therefore be tuned with the extracted
-netlist, not with the schematic.
+The cascode collector towers hold 9.6 mA against 9.4 mA at +3 dBm and
+fast_hot, 2 % of margin (it was 10 % on the earlier core, whose output units
+drew 8.7 mA at most under the same drive). Every extra cut there adds
+collector capacitance.
+
+The redraw costs base capacitance. Bringing bop and bon to the side edges
+with equal resistance takes about 100 um of TopMetal1 a net, and the base
+nets carry 36 fF against 11.2 fF on the earlier core, dp and dn 9.4 fF
+against 3.9 fF. The low range's gain at the top of the band fell with it,
+and ``gain_band_low`` at slow_cold and 85 C keeps 0.14 dB of margin
+(``doc/failures.rst``, "Low-range gain after the core's redraw").
+
+Within a side, the unit on the long drops sees about 0.1 to 0.2 ohm more
+than the unit on the short drops. The sides match, because each has one of
+each.
+
+The ``vcas`` line is 0.3 um of Metal2 from edge to edge, about 16 ohm from
+an edge to the axis. It carries only base currents and relies on the bias
+block's decoupling at both edges.
 
 The outer contact row at each resistor end carries less than the inner row,
 so the ends hold less than the 6.6 mA that 22 contacts would hold if they

@@ -334,7 +334,7 @@ dstack Q3 1 4 -2.34 -0.4 -1.96 0.4
 drect Q3 m4 -2.4 [expr {$bottom}] -1.9 0.46
 pin refd m4 {*}[local Q3 -2.4 $bottom -1.9 [expr {$bottom + 0.5}]]
 nofill [expr {-$riser1 - 6.2}] $bottom [expr {$riser1 + 6.2}] $bus0
-nofill [expr {-$edge}] 1.1 $edge 2.5
+nofill [expr {-$edge}] -1.2 $edge 2.05
 
 # Output stage
 # common-emitter collectors up to their own cascode's emitter on Metal3
