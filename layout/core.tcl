@@ -224,8 +224,11 @@ foreach {cx w} [list [expr {-$rx}] 4 0 1 $rx 4] {
     }
 }
 
-# output reference's base resistor in the cascode row's centre slot
-set r4 [expr {$ce + 9.2}]
+# Output reference's base resistor in the cascode row's centre slot. Its
+# height is set to 0.1 um so that Magic's extraction numbers the resistors as
+# the benches save them (x0 R1, x1 R4, x2 R2, x3 R3); the order follows the
+# geometry in no simple way, so check it after any change here.
+set r4 [expr {$ce + 9.3}]
 resistor R4 rppd 0 $r4 {w 0.5 l 8.7}
 
 # Ground
