@@ -237,4 +237,6 @@ ground bus and from each other, each drop became a single Metal2 line, the
 cascode bases took their Via1 at the ends of the bar instead of along a
 strip under the collector strap, and dp and dn were lifted to TopMetal1 and
 moved away from the ground bus. The base nets now carry 35.8 and 36.1 fF,
-dp and dn 9.4 fF, and the same command gives 8.14 dB.
+dp and dn 9.4 fF, and the same command gives 8.14 dB. The stretch row
+gain_ripple, already missed, moved from 3.3 to 3.58 dB at tt
+(``signoff sim signoff/thimble.toml sp_high --corner tt`` of 2026-12-22).

@@ -58,9 +58,11 @@ a side are joined only at their bases and collectors. This keeps every
 npn13G2 alone on its nets, which is what lets the extraction keep the
 schematic's names Q1 to Q12, so that probes such as
 ``@q.xdut.xcore.xq4.qnpn13g2[ic]`` work on the extracted core. The four
-resistors are extracted as ``x0`` to ``x3`` (R4, R1, R2 and R3 in the
-netlist of ``signoff sim`` of 2026-12-22), and ``benches/overdrive.spice``
-saves the body current of all four.
+resistors are extracted as ``x0`` to ``x3`` (R1, R4, R2 and R3), whose body
+currents ``benches/overdrive.spice`` saves. Magic's numbering follows the
+geometry in no simple way, and R4's height in ``layout/core.tcl`` was set
+so that it matches the earlier core. Check it after every change to the
+drawing.
 
 Ground and substrate ties
 -------------------------
@@ -75,8 +77,9 @@ dummies of the upper rows and to the upper tie row.
 
 Every npn13G2's p+ ring has contacts on all four sides under a 0.5 um Metal1
 strap (160 contacts on an Nx=8 unit). The straps of a row are joined
-across the 1 um gaps between the rings, and each row's straps reach ground through Via1 and Via2 at both
-ends, into the dummies' plates or the outer risers. Three rows of substrate
+across the 1 um gaps between the rings, and each row's straps reach ground
+through Via1 and Via2 at both ends, into the dummies' plates or the outer
+risers. Three rows of substrate
 contacts are strapped on Metal1 to gnd:
 
 - under the ground bus, as before,
@@ -290,14 +293,14 @@ mp2      17.16       9.60        vcas 4.36, cp 2.95
 mn2      17.22       9.55        vcas 4.36, cn 2.88
 cp       20.62       11.65       mp and mp2 2.95 each, cn 2.42
 cn       20.88       11.81       mn and mn2 2.88 each, cp 2.42
-vcas     32.02       13.60       mp, mp2, mn, mn2 4.36 each
+vcas     32.00       13.61       mp, mp2, mn, mn2 4.36 each
 refd     4.13        3.41        erd 0.50
-refo     3.87        2.54        bro 0.44, cn 0.39
-bro      3.15        2.28        refo 0.44, cn 0.20
+refo     3.89        2.58        bro 0.44, cn 0.39
+bro      3.16        2.29        refo 0.44, cn 0.20
 =======  ==========  ==========  =======================================
 
 ``signoff run signoff/core.toml`` of 2026-12-22 ends in SIGNOFF PASS with
-``core.wiring_fF`` = 249.88 fF, the sum of every wiring capacitor in the
+``core.wiring_fF`` = 249.90 fF, the sum of every wiring capacitor in the
 extracted core, and ``core.area_um2`` = 8913.2. The whole circuit with the
 extracted core gives 11.73 dBm at tt, 11.01 dBm at slow_cold and 12.25 dBm
 at fast_hot at -3 dBm drive and 26 GHz (row ``core_function``, at least
