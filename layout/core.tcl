@@ -224,10 +224,10 @@ foreach {cx w} [list [expr {-$rx}] 4 0 1 $rx 4] {
     }
 }
 
-# Output reference's base resistor in the cascode row's centre slot. Its
-# height is set to 0.1 um so that Magic's extraction numbers the resistors as
-# the benches save them (x0 R1, x1 R4, x2 R2, x3 R3); the order follows the
-# geometry in no simple way, so check it after any change here.
+# Output reference's base resistor in the cascode row's centre slot. It sits
+# 0.1 um above the slot's centre so that Magic's extraction numbers the
+# resistors as the benches save them (x0 R1, x1 R4, x2 R2, x3 R3). The order
+# follows the geometry in no simple way, so check it after any change.
 set r4 [expr {$ce + 9.3}]
 resistor R4 rppd 0 $r4 {w 0.5 l 8.7}
 
@@ -306,8 +306,8 @@ pin edp m3 [expr {-$rx - 0.5}] -3 [expr {-$rx + 0.5}] -2
 pin edn m3 [expr {$rx - 0.5}] -3 [expr {$rx + 0.5}] -2
 pin erd m3 -0.4 -3 0.4 -2
 
-# collectors dp and dn up to TopMetal1 and out to the side edges over the
-# bus, where they see far less capacitance than on Metal2 below it
+# collectors dp and dn up to TopMetal1 and out to the side edges below the
+# ground bus, where they carry less capacitance than on Metal2
 foreach {name net side} {Q1 dp -1 Q2 dn 1} {
     collector_tap $name 2.6 2
     lassign [span $name] e0 e1
@@ -355,8 +355,8 @@ foreach {name net} {Q4 mp Q5 mp2 Q6 mn Q7 mn2} {
 }
 
 # Bases of the output units
-#   Each bar has Via1 along its whole length into a Metal2 plate, which drops
-#   at both ends of the unit on Metal2 and Metal3 to one of two TopMetal1
+#   Each bar has Via1 along its whole length into a Metal2 strip, and a 1 um
+#   Metal2 drop at each end of the unit runs down to one of two TopMetal1
 #   tracks below the row. bop leaves at the left edge on the lower track and
 #   bon at the right edge, also on the lower track. The nets change tracks at
 #   the axis (bop on a TopMetal1 jog, bon over it on a TopMetal2 bridge), so
@@ -511,8 +511,6 @@ foreach {row y names} [list driver 0 {D1 Q1 Q3 Q2 D2} output $ce {D3 Q4 Q6 Q12 Q
         ring_strap $name
     }
     lassign [ring_extent [lindex $names 0]] left
-    lassign [ring_extent [lindex $names end]] right
-    set left [expr {min($left, $right)}]
     set right [expr {-$left}]
     rect m1 $left [expr {$y - 3.13}] $right [expr {$y - 2.63}]
     rect m1 $left [expr {$y + 3.08}] $right [expr {$y + 3.58}]
