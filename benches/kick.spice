@@ -14,11 +14,12 @@ ikick_p 0 xdut.cp dc 0 pulse(0 2m 0.2n 5p 5p 15p 1)
 ikick_n 0 xdut.cn dc 0 pulse(0 2m 0.2n 5p 5p 15p 1)
 ikick_vdd 0 vdd dc 0 pulse(0 2m 0.2n 5p 5p 15p 1)
 
-* hold the step at 0.5 ps, because a coarse gear step damps a ring
+* Hold the step at 0.5 ps, because a coarse gear step damps a ring. The run
+* ends 6 ns after the kick, which gives twelve 0.5 ns envelope windows.
 .options method=gear reltol=1e-4
 .control
 save v(xdut.cp) v(xdut.cn) v(out) v(out_ret) i(vsupply)
-tran 0.5p 3.2n 0 0.5p
+tran 0.5p 6.2n 0 0.5p
 meas tran supply_a avg i(vsupply) from=0.05n to=0.2n
 meas tran vcol_p_v avg v(xdut.cp) from=0.05n to=0.2n
 meas tran vcol_n_v avg v(xdut.cn) from=0.05n to=0.2n

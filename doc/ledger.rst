@@ -33,8 +33,8 @@ compress_low        3 corners                             3       4.5         13
 soa_overdrive       3 corners                             3       1.6         4.8
 soa_overdrive_22g   3 corners                             3       1.6         4.8
 soa_overdrive_30g   3 corners                             3       1.6         4.8
-kick_high           3 corners                             3       0.1         0.3
-kick_low            3 corners                             3       0.1         0.3
+kick_high           3 corners                             3       0.13        0.4
+kick_low            3 corners                             3       0.13        0.4
 vcas_loop           3 corners                             3       0.05        0.2
 range_open          3 corners                             3       0.1         0.3
 no_iref             3 corners                             3       0.1         0.3

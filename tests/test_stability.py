@@ -6,13 +6,14 @@ from scipy.optimize import brentq
 
 from conftest import assert_failed, post
 from thimble import MeasurementError
-from thimble.stability import loop_margins, ring_down, tian_loop_gain
+from thimble.stability import (envelope, envelope_fall, loop_margins, ring_down,
+                               tian_loop_gain)
 
 KICK = 0.2e-9
 RING = 21.7e9
 
 
-def ring(fall_db, phase_deg=0.0, step=0.25e-12, end=3.2e-9, grow=False):
+def ring(fall_db, phase_deg=0.0, step=0.25e-12, end=6.2e-9, grow=False):
     """Return t and a 21.7 GHz ring from the kick that falls fall_db in 2 ns."""
     t = np.arange(0, end + step / 2, step)
     tau = 2e-9 / (fall_db / 20 * np.log(10))
@@ -36,17 +37,17 @@ def test_known_decay_gives_its_fall(fall_db, phase_deg):
 
 
 def test_steady_ring_has_no_fall():
-    t = np.arange(0, 3.2e-9 + 1e-13, 0.25e-12)
+    t = np.arange(0, 6.2e-9 + 1e-13, 0.25e-12)
     x = 0.05 * (t >= KICK) * np.sin(2 * np.pi * RING * (t - KICK))
     fall_db, _, _ = ring_down(t, x, KICK)
     assert abs(fall_db) < 0.5
 
 
 def test_growing_ring_has_a_negative_fall():
-    # it grows 20 dB in 2 ns, so 10 dB from the end of the first 2 ns to the end of the tail
+    # it grows 20 dB in 2 ns, so 40 dB from the end of the first 2 ns to the end of the tail
     t, x = ring(20.0, grow=True)
     fall_db, _, _ = ring_down(t, x, KICK)
-    assert fall_db == pytest.approx(-10.0, abs=0.5)
+    assert fall_db == pytest.approx(-40.0, abs=0.5)
 
 
 def test_coarse_steps_are_refused():
@@ -66,6 +67,64 @@ def test_short_run_is_refused():
     t, x = ring(50.0, end=2.8e-9)
     with pytest.raises(MeasurementError, match="ring-down"):
         ring_down(t, x, KICK)
+
+
+# envelope
+
+@pytest.mark.parametrize("fall_db", [45.0, 60.0])
+@pytest.mark.parametrize("phase_deg", [0.0, 160.0])
+def test_decaying_ring_keeps_falling(fall_db, phase_deg):
+    t, x = ring(fall_db, phase_deg)
+    peaks = envelope(t, x, KICK)
+    assert peaks.size == 12
+    fall, _ = envelope_fall(peaks)
+    assert fall == pytest.approx(fall_db / 4, abs=1.0)
+
+
+def test_slowly_growing_ring_fails():
+    # 4 dB in 2 ns is 1 dB a window
+    t, x = ring(4.0, grow=True)
+    fall, _ = envelope_fall(envelope(t, x, KICK))
+    assert fall == pytest.approx(-1.0, abs=0.3)
+
+
+def test_ring_that_decays_then_grows_fails():
+    # it falls 30 dB/ns to 2.5 ns, then grows 3 dB/ns, so that the 2 ns ring-down still passes
+    t, x = ring(60.0)
+    after = np.clip(t - KICK, 0, None)
+    turn = 2.5e-9
+    x = 1.5 + (x - 1.5) * np.where(after < turn, 1.0, 10 ** (33e9 * (after - turn) / 20))
+    fall_db, _, _ = ring_down(t, x, KICK)
+    assert fall_db > 40
+    fall, index = envelope_fall(envelope(t, x, KICK))
+    assert fall == pytest.approx(-1.5, abs=0.3)
+    assert index * 0.5e-9 >= turn
+
+
+def test_weak_growing_mode_under_a_decaying_ring_fails():
+    # a 9.3 GHz mode 90 dB below the kick grows 5 dB/ns and passes the ring-down
+    t, x = ring(50.0)
+    after = np.clip(t - KICK, 0, None)
+    weak = 0.05 * 10 ** (-90 / 20) * 10 ** (5e9 * after / 20) * np.sin(2 * np.pi * 9.3e9 * after)
+    x = x + (t >= KICK) * weak
+    fall_db, _, _ = ring_down(t, x, KICK)
+    assert fall_db == pytest.approx(50.0, abs=0.5)
+    fall, _ = envelope_fall(envelope(t, x, KICK))
+    assert fall < -1
+
+
+def test_envelope_floor():
+    # pairs deep under the first window are left out, a rise out of the floor is not
+    quiet = [1.0, 1e-3, 1e-5, 1e-7, 2e-8, 5e-9, 1e-8, 3e-9]
+    assert envelope_fall(quiet) == (pytest.approx(40.0), 2)
+    fall, index = envelope_fall(quiet[:-2] + [2e-6, 1e-6])
+    assert fall < 0 and index == 6
+
+
+def test_envelope_refuses_a_short_run():
+    t, x = ring(50.0, end=5.8e-9)
+    with pytest.raises(MeasurementError, match="envelope windows"):
+        envelope(t, x, KICK)
 
 
 # kick kind
@@ -108,6 +167,28 @@ def test_kick_steady_ring_fails_the_row(kick_raw):
     got = kick(kick_raw, "cp_c,cn_c", "out_a")
     assert got.status == 0, got.err
     assert got.figures["ringdown_db"] < 1
+    assert got.figures["envelope_fall_db"] < 0
+
+
+def test_kick_decaying_rings_keep_falling(kick_raw):
+    got = kick(kick_raw, "cp_a,cn_a", "out_a")
+    assert got.figures["cm_envelope_fall_db"] == pytest.approx(12.5, abs=1)
+    assert got.figures["out_envelope_fall_db"] == pytest.approx(17.5, abs=1)
+    assert got.figures["envelope_fall_db"] == got.figures["cm_envelope_fall_db"]
+
+
+@pytest.mark.parametrize("collectors, fall", [("cp_d,cn_d", -2.5), ("cp_e,cn_e", -1.5)])
+def test_kick_growth_after_the_fall_fails_the_envelope(kick_raw, collectors, fall):
+    # set D hides a growing mode under a decaying ring, set E turns and grows
+    got = kick(kick_raw, collectors, "out_a")
+    assert got.status == 0, got.err
+    assert got.figures["ringdown_db"] > 40
+    assert got.figures["envelope_fall_db"] == pytest.approx(fall, abs=0.5)
+    assert got.figures["cm_envelope_ns"] >= 3
+
+
+def test_kick_too_small_is_refused(kick_raw):
+    assert_failed(kick(kick_raw, "cp_f,cn_f", "out_a"), "numerical floor")
 
 
 @pytest.mark.parametrize("option, value, words", [

@@ -11,8 +11,16 @@ from thimble.tone import check_span, clip, window_mean
 
 # ring-down windows
 FALL_TIME = 2e-9
-TAIL = 1e-9
+TAIL = 4e-9
 BASELINE = 0.15e-9
+
+# Each envelope window is taken about its own mean, so that a level that
+# settles slowly after the kick (the HBTs' heating) is not counted as ring.
+ENVELOPE_WINDOW = 0.5e-9
+
+# Window pairs both this far below the first window are left out, because
+# the solver's own noise (about 0.5 nV on the collectors) wanders there.
+ENVELOPE_FLOOR_DB = 120
 
 # Gear integration damps a ring whose period spans only a few steps, which
 # would fake a decay, so the ring-down windows need fine steps.
@@ -71,11 +79,52 @@ def ring_down(t, x, kick, what="response"):
     return fall_db, peak, residue
 
 
+def envelope(t, x, kick, span=FALL_TIME + TAIL, width=ENVELOPE_WINDOW):
+    """Return the peak of x about its own mean in each window of `width` from the kick."""
+    count = round(span / width)
+    if count < 2 or abs(count * width - span) > 1e-6 * span:
+        raise MeasurementError(f"the envelope span {span:.6g} s is not two or more "
+                               f"windows of {width:.6g} s")
+    check_span(t, kick, kick + span, "the envelope windows")
+    peaks = []
+    for index in range(count):
+        start = kick + index * width
+        ts, xs = clip(t, x, start, start + width)
+        mean = np.trapezoid(xs, ts) / width
+        peaks.append(float(np.max(np.abs(xs - mean))))
+    return np.array(peaks)
+
+
+def envelope_fall(peaks, floor_db=ENVELOPE_FLOOR_DB):
+    """Return (fall_db, index): the smallest fall of the envelope from one window to the next.
+
+    index is the later window of that pair, and a rise gives a negative fall.
+    Pairs whose windows both lie floor_db or more below the first are left out.
+    """
+    peaks = np.asarray(peaks, dtype=float)
+    if peaks.size < 2 or not peaks[0] > 0:
+        raise MeasurementError("the envelope needs two or more windows and a kick")
+    floor = peaks[0] * 10 ** (-floor_db / 20)
+    tiny = peaks[0] * 10 ** (-FLOOR_DB / 20)
+
+    # compare each window with the one before it
+    worst = None
+    for index in range(1, peaks.size):
+        before, after = peaks[index - 1], peaks[index]
+        if max(before, after) < floor:
+            continue
+        fall = 20 * math.log10(max(before, tiny) / max(after, tiny))
+        if worst is None or fall < worst[0]:
+            worst = (fall, index)
+    return worst
+
+
 def kick_figures(path, kick, collectors, load, supply, min_current_ma, min_peak_mv):
-    """Return ringdown_db and the fall and peak of each response of a kick bench.
+    """Return ringdown_db, envelope_fall_db and each response's own figures of a kick bench.
 
     The responses are the collectors' common-mode voltage and the load voltage.
-    ringdown_db is the smaller fall.
+    ringdown_db is the smaller fall, envelope_fall_db the smaller of the
+    smallest falls from one envelope window to the next.
     """
     if len(collectors) != 2:
         raise MeasurementError(f"give two collector nodes, not {len(collectors)}")
@@ -102,11 +151,16 @@ def kick_figures(path, kick, collectors, load, supply, min_current_ma, min_peak_
             raise MeasurementError(
                 f"the kick moved the {name} voltage by {1e3 * peak:.3g} mV, below "
                 f"{min_peak_mv:g} mV: too small to stand above the numerical floor")
+        fall, index = envelope_fall(envelope(t, x, kick))
         figures[f"{name}_fall_db"] = fall_db
         figures[f"{name}_peak_mv"] = 1e3 * peak
+        figures[f"{name}_envelope_fall_db"] = fall
+        figures[f"{name}_envelope_ns"] = 1e9 * index * ENVELOPE_WINDOW
 
     ringdown = min(figures["cm_fall_db"], figures["out_fall_db"])
-    return {"ringdown_db": ringdown, **figures, "idle_ma": idle_ma}
+    envelope_db = min(figures["cm_envelope_fall_db"], figures["out_envelope_fall_db"])
+    return {"ringdown_db": ringdown, "envelope_fall_db": envelope_db, **figures,
+            "idle_ma": idle_ma}
 
 
 def tian_loop_gain(v_forward, v_return, i_break):
