@@ -10,8 +10,17 @@ rsource_n inn 0 50
 * inject current at vcas, the forward side of the loop break Vloop in the bias block
 iinject 0 xdut.vcas dc 0 ac 0
 
-* push the cascodes' reversed base current into vcas (set in the control block)
-ireversed 0 xdut.vcas dc 0
+* Load the cascode bases with their avalanche conductance under +3 dBm drive,
+* 0.6 mS from vcas to ground about the idle vcas (set in the control block).
+* The four cascodes' summed dIb/dVcb reaches -0.574 mS at its most negative
+* instant in soa_overdrive_22g at fast_hot (python -m thimble.avalanche). The
+* emitters are fed by the output stage and the collectors are held at vdd by
+* their chokes, so a rise of vcas lowers Vcb and the bases then draw more
+* current from vcas: seen from vcas the element is positive. A negative
+* element of the same size makes the broken loop's vcas node a negative
+* resistance, which a phase margin cannot judge (doc/failures.rst).
+vload_ref load_ref 0 dc 0
+gloaded xdut.vcas 0 xdut.vcas load_ref 0
 
 .options method=gear reltol=1e-4
 .control
@@ -25,13 +34,7 @@ let vcas_idle_v = v(xdut.vcas)
 echo "base_ua = $&base_ua"
 echo "q1_idle_ua = $&q1_idle_ua"
 echo "vcas_idle_v = $&vcas_idle_v"
-
-* Push the idle base current plus 5 uA for each of the four cascode units, so
-* that the bases' net current flows into vcas as under overdrive.
-let push_ua = base_ua + 20
-let push_a = 1e-6*push_ua
-echo "push_ua = $&push_ua"
-set push_a = $&push_a
+set vcas_idle = $&vcas_idle_v
 
 * inject voltage, then current, with the cascodes at idle
 alter @v.xdut.xbias.vloop[acmag] = 1
@@ -43,24 +46,25 @@ ac dec 40 1k 100g
 write loop_idle_current.raw v(xdut.vcas) v(xdut.xbias.q1c) i(v.xdut.xbias.vloop)
 alter @iinject[acmag] = 0
 
-* hold the push through the next op and both ac runs
-alter ireversed dc = $push_a
+* turn the conductance on about the idle vcas, so that the operating point stays
+alter vload_ref dc = $vcas_idle
+alter @gloaded[gain] = 0.6m
 op
-let q1_reversed_ua = -1e6*i(v.xdut.xbias.vloop)
-let vcas_reversed_v = v(xdut.vcas)
-echo "q1_reversed_ua = $&q1_reversed_ua"
-echo "vcas_reversed_v = $&vcas_reversed_v"
+let q1_loaded_ua = -1e6*i(v.xdut.xbias.vloop)
+let vcas_loaded_v = v(xdut.vcas)
+echo "q1_loaded_ua = $&q1_loaded_ua"
+echo "vcas_loaded_v = $&vcas_loaded_v"
 
-* inject voltage, then current, with the reversed base current
+* inject voltage, then current, with the cascode bases loaded
 alter @v.xdut.xbias.vloop[acmag] = 1
 ac dec 40 1k 100g
-write loop_reversed_voltage.raw v(xdut.vcas) v(xdut.xbias.q1c) i(v.xdut.xbias.vloop)
+write loop_loaded_voltage.raw v(xdut.vcas) v(xdut.xbias.q1c) i(v.xdut.xbias.vloop)
 alter @v.xdut.xbias.vloop[acmag] = 0
 alter @iinject[acmag] = 1
 ac dec 40 1k 100g
-write loop_reversed_current.raw v(xdut.vcas) v(xdut.xbias.q1c) i(v.xdut.xbias.vloop)
+write loop_loaded_current.raw v(xdut.vcas) v(xdut.xbias.q1c) i(v.xdut.xbias.vloop)
 alter @iinject[acmag] = 0
-alter ireversed dc = 0
+alter @gloaded[gain] = 0
 
 * take the idle current and collector voltages from a short transient, after the ac runs
 tran 5p 2n
