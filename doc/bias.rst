@@ -106,6 +106,75 @@ made its Vbe fall as its current rose below the thermal corner, so the
 measured loop gain turned to positive feedback below about 100 kHz at the
 hot corners (see the design failures note).
 
+Regulator loop
+--------------
+
+The vcas_loop testbench breaks the regulator's loop at ``Vloop`` and measures
+its loop gain by Tian's double injection in the whole circuit, high range.
+It runs two cases. In the idle case the cascodes carry their idle bias. In
+the loaded case a conductance of 0.6 mS from ``vcas`` to ground, taken about
+the idle ``vcas`` so that the operating point does not move, stands for the
+cascode bases under +3 dBm drive. The vcas_loop row (at least 45 degrees)
+takes the smaller margin of the two.
+
+The conductance comes from avalanche in the cascodes. At a fixed emitter
+current, a rise of Vcb makes more holes leave through the base, so dIb/dVcb
+is negative. In the circuit the emitters are fed by the output stage and the
+collectors are held at vdd by their chokes, so a rise of ``vcas`` lowers Vcb
+and the bases draw more current from ``vcas``. Seen from ``vcas`` the element
+is therefore positive, and it damps the loop. A lone Nx=8 device at 2.4 V of
+Vcb and 2 mA of emitter current gives dIb/dVcb = -0.456 mS with its base
+held and dIb/dVb = +0.456 mS with its collector held, at fast_hot.
+
+``python -m thimble.avalanche`` reads the last 10 cycles of an overdrive run
+(``soa.raw`` and ``run.sp`` in its run folder), builds a grid of a lone Nx=8
+npn13G2's dIb/dVcb against Vcb and emitter current at the run's HBT corner
+and temperature, and looks each cascode up at its own Vcb and collector
+current. Below 0.5 V of Vcb the base-collector junction conducts forward,
+which is saturation and is left out. Run it after
+``signoff sim signoff/thimble.toml soa_overdrive_22g --corner fast_hot``:
+
+.. code-block:: sh
+
+   build/venv/bin/python -m thimble.avalanche --freq 22e9 --end 27e-9 \
+       --run-dir build/signoff/thimble.sim.soa_overdrive_22g/spec/soa_overdrive_22g/fast_hot
+
+It takes about 4 s. On 2026-12-22 it gave:
+
+==========================================================  ===========
+Figure (soa_overdrive_22g, fast_hot)                        Value
+==========================================================  ===========
+peak Vcb of the worst cascode (``xq10``)                    2.400 V
+its collector current at that instant                       0.542 mA
+its dIb/dVcb at that instant                                -0.122 mS
+four cascodes' summed dIb/dVcb, most negative instant       -0.574 mS
+four cascodes' summed dIb/dVcb, cycle average               -0.096 mS
+==========================================================  ===========
+
+The most negative instant falls near 2.07 V of Vcb and 1.8 mA in each
+device, not at the peak Vcb, where the collector current is smallest. The
+loop crosses over near 0.6 to 0.7 GHz, far below the drive, so it sees the
+cycle average. The testbench takes the most negative instant, rounded up to
+0.6 mS, because no average over the cycle can exceed it. The slope of the
+transient's own base current against Vcb is no measure of it, because the
+base current there swings by about 8 mA a cycle through the junction
+capacitances.
+
+With ``signoff sim signoff/thimble.toml vcas_loop --corner CORNER`` on
+2026-12-22, the margins are:
+
+===========  ============  ==============  ============  ==============
+Corner       Idle (deg)    Loaded (deg)    Idle UGF      Loaded UGF
+===========  ============  ==============  ============  ==============
+tt           93.20         94.59           708 MHz       707 MHz
+slow_cold    93.08         94.34           714 MHz       714 MHz
+fast_hot     92.42         94.25           580 MHz       579 MHz
+===========  ============  ==============  ============  ==============
+
+The conductance lowers the loop gain at low frequency (from 54 to 31 dB at
+tt) and leaves the crossover where it was. A negative element of the same
+size is described in the design failures note.
+
 Results
 -------
 

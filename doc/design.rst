@@ -103,4 +103,35 @@ SG13G2 Process Specification, section 3.1. The cascode's Vce still exceeds
 the 1.4 V BVCEO minimum for part of each cycle, which is safe because its
 base is held at a low impedance by ``vcas``.
 
+Stability
+---------
+
+Besides K and delta, two testbenches look for oscillation that the two-port
+cannot show. The kick testbenches (kick_high, kick_low) push 2 mA for 20 ps
+into both collectors and vdd and run 6 ns past the kick. The kick must move
+the collectors' common mode and the output by at least 2 mV. The ring-down
+is the fall from the peak in the first 2 ns to the largest excursion in the
+next 4 ns, at least 40 dB. The envelope is the peak about its own mean in
+each 0.5 ns window, and it must fall from every window to the next
+(``envelope_fall_db`` at least 0 dB), so that a weak mode that grows slowly
+under a decaying ring fails. Windows 120 dB or more below the first are left
+out, because the solver's noise (about 0.5 nV on the collectors) wanders
+there. A window that rises out of that floor still fails.
+
+On 2026-12-22 (``signoff sim signoff/thimble.toml kick_high --corner CORNER``
+and the same for kick_low) the figures were:
+
+===========  ==============  ==============  ==============  ==============
+Corner       High ring-down  High envelope   Low ring-down   Low envelope
+===========  ==============  ==============  ==============  ==============
+tt           82.7 dB         7.8 dB          91.2 dB         13.2 dB
+slow_cold    83.8 dB         9.0 dB          85.0 dB         12.3 dB
+fast_hot     81.5 dB         3.7 dB          87.7 dB         11.6 dB
+===========  ==============  ==============  ==============  ==============
+
+The smallest envelope fall lies 2 to 2.5 ns after the kick, in the high
+range's common mode. A kick run takes about 7.5 s.
+
+The ``vcas`` regulator's loop is described in the bias block note.
+
 The spiral and Guanella models are described in the passive models note.

@@ -150,14 +150,17 @@ closed with the model.
      - A kick testbench: a 2 mA, 20 ps current pulse into both collectors and
        vdd, both ranges, every corner. With the driver's supply filter
        bypassed in a copy, it reads 0.3 dB, a sustained ring near 23 GHz.
-     - kick_high, kick_low (at least 40 dB)
+       The ring's envelope must also fall from each 0.5 ns window to the
+       next over the 6 ns after the kick.
+     - kick_high, kick_low (at least 40 dB); kick_high_envelope,
+       kick_low_envelope (at least 0 dB)
    * - V4
      - The ``vcas`` shunt regulator is a feedback loop whose stability was
        not shown.
      - medium
      - Tian injection at ``Vloop``, a 0 V source in the collector lead of
-       ``Q1``, in the whole circuit, at idle and with the cascodes' base
-       current reversed by 5 uA a unit.
+       ``Q1``, in the whole circuit, at idle and with the cascode bases
+       loaded by 0.6 mS, their avalanche conductance under +3 dBm drive.
      - vcas_loop (at least 45 degrees)
    * - V5
      - Supply power was 71.6 mW at tt against 75, Psat 12 dBm against 5, and

@@ -217,3 +217,32 @@ pin rises to vdd and the row reads 173 to 174 %, and with the pull-down it
 reads 0.07 to 0.16 %, at tt, slow_cold and fast_hot. The no_iref bench had
 the same blind spot and now leaks 10 nA into ``iref``.
 
+
+Negative base conductance turned the loop break over
+----------------------------------------------------
+
+The first loaded case of vcas_loop took the cascodes' avalanche slope
+(dIb/dVcb, -0.574 mS at its most negative) as a conductance of -0.6 mS from
+``vcas`` to ground, so that a rise of ``vcas`` pushed more current into it.
+The loop post step refused it at tt, slow_cold and fast_hot, because the loop
+gain's phase was -180 degrees at 1 kHz. At -0.1 mS, the cycle average, it
+refused it at tt and fast_hot as well. At -0.01 mS it measured 93.18 degrees
+at tt and 92.39 degrees at fast_hot.
+
+The cause is the break itself. With ``Q1``'s collector cut at ``Vloop``, the
+``vcas`` node keeps only about 47 uS of its own (tt) and 12 uS (fast_hot),
+read from how far -0.01 mS raised the low-frequency loop gain. A larger
+negative element makes the node a negative resistance, so the broken loop
+has a right-half-plane pole and a phase margin no longer judges it. At
+fast_hot with -0.6 mS the loop gain stays at 31.6 dB and -180 degrees up to
+about 1 MHz and is at -88 degrees where it crosses 0 dB near 0.58 GHz. That
+is one counter-clockwise encirclement of -1 for one open-loop pole in the
+right half plane, so the closed loop is stable, and it stays so until the
+element nears the regulator's own output conductance, about 20 mS.
+
+The sign was then checked on a lone Nx=8 device at fast_hot, at 2.4 V of Vcb
+and 2 mA of emitter current. dIb/dVcb is -0.456 mS with the base held, and
+dIb/dVb is +0.456 mS with the collector held. The cascode's collector is
+held at vdd by its choke, so ``vcas`` sees the second, a positive
+conductance. The loaded case now uses +0.6 mS (doc/bias.rst), and the post
+step still refuses a loop that starts at -180 degrees.
