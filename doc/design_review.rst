@@ -291,3 +291,29 @@ the model and the datasheet, which follow as their own work.
        them.
      - psat_22g_slow_hot, psat_26g_slow_hot, psat_30g_slow_hot,
        pae_26g_slow_hot
+   * - W8
+     - The kick row compared the peak in the 2 ns after the kick with the
+       next 1 ns, so a weakly excited mode that grows slowly could pass. The
+       vcas_loop case with a +20 uA DC push gave the same margin as idle,
+       because a DC push does not model avalanche.
+     - medium
+     - The kick must excite at least 2 mV, and the ring's peak must fall from
+       each 0.5 ns window to the next over 6 ns. The loop's loaded case puts
+       0.6 mS on ``vcas``, the cascodes' summed avalanche conductance
+       (dIb/dVcb, -0.574 mS at its most negative instant) from
+       ``thimble.avalanche`` on soa_overdrive_22g at fast_hot. With the
+       collectors held by their chokes it loads ``vcas`` as a positive
+       conductance. Margins 93.2 and 94.6 degrees at tt.
+     - kick_high_envelope, kick_low_envelope (at least 0 dB), kick_high,
+       kick_low; vcas_loop (idle and loaded); ``tests/test_stability.py``
+       (a growing ring and a weak excitation fail)
+   * - W9
+     - The SOA table listed the regulator's Q1 as Nx=1 (it is Nx=4), the
+       output's third harmonic was printed nowhere, and the header of the
+       sign-off configuration called the transistors schematic.
+     - low
+     - The SOA post step reads each HBT's Nx from the run's own netlist and
+       fails on an HBT it cannot place. The large-signal post steps print
+       the output's third harmonic (out_h3_dbc, -17.1 dBc at slow_cold and
+       26 GHz). The header is corrected.
+     - ``tests/test_soa.py``, ``tests/test_netlist.py``; every soa post step
