@@ -391,7 +391,8 @@ foreach {name t0 t1} [list Q4 $lower0 $lower1 Q5 $upper0 $upper1 Q6 $upper0 $upp
 lassign [local Q5 [expr {-0.925 - 0.375 - $drop}] 0 0 0] x0 y0 track_end
 rect m6 [expr {-$edge}] $lower0 1.0 $lower1
 rect m6 -1.0 $lower0 1.0 $upper1
-rect m6 -1.0 $upper0 $track_end $upper1
+rect m6 -1.0 $upper0 9.96 $upper1
+rect m6 11.6 $upper0 $track_end $upper1
 rect m6 [expr {-$track_end}] $upper0 -2.64 $upper1
 rect m6 2.64 $lower0 $edge $lower1
 set middle [expr {($lower1 + $upper0) / 2.0}]
@@ -404,6 +405,14 @@ rect m7 -5.45 [expr {$middle - 1.0}] 5.45 [expr {$middle + 1.0}]
 rect m7 2.6 [expr {$lower - 1.45}] 5.45 [expr {$middle + 1.0}]
 via via6 -4.95 [expr {$upper - 0.95}] -3.05 [expr {$upper + 0.95}]
 via via6 3.05 [expr {$lower - 0.95}] 4.95 [expr {$lower + 0.95}]
+
+# bop hops over TopMetal2 on its upper track, so that its path to Q5 has the
+# same two TopVia2 in series as bon's bridge puts in its path to Q6
+rect m6 7.2 [expr {$upper - 1.4}] 9.96 [expr {$upper + 1.4}]
+rect m6 11.6 [expr {$upper - 1.4}] 14.36 [expr {$upper + 1.4}]
+rect m7 7.15 [expr {$upper - 1.45}] 14.41 [expr {$upper + 1.45}]
+via via6 7.65 [expr {$upper - 0.95}] 9.55 [expr {$upper + 0.95}]
+via via6 12.05 [expr {$upper - 0.95}] 13.95 [expr {$upper + 0.95}]
 pin bop m6 [expr {-$edge}] $lower0 [expr {-$edge + 1}] $lower1
 pin bon m6 [expr {$edge - 1}] $lower0 $edge $lower1
 nofill [expr {-$edge}] [expr {$lower0 - 0.5}] $edge [expr {$ce + 3.0}]

@@ -11,12 +11,12 @@ C {iopin.sym} -400 -540 0 0 {name=p4 lab=bon}
 C {iopin.sym} -400 -520 0 0 {name=p5 lab=refo}
 C {iopin.sym} -400 -500 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 -480 0 0 {name=p7 lab=gnd}
-C {spiral_ct.sym} 150 0 0 0 {name=L1 spiceprefix=X l=0.5n k=0.6}
+C {spiral_ct.sym} 150 0 0 0 {name=L1 spiceprefix=X l=0.45n k=0.6}
 C {lab_pin.sym} 120 0 0 0 {name=l1 lab=dp}
 C {lab_pin.sym} 180 0 0 0 {name=l2 lab=dn}
 C {lab_pin.sym} 150 -30 0 0 {name=l3 lab=vdrv}
 C {lab_pin.sym} 150 30 0 0 {name=l4 lab=gnd}
-T {resonates the interstage near 26 GHz} 180 -20 0 0 0.2 0.2 {}
+T {resonates the interstage near 26 GHz with the drawn core's base tracks} 180 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 450 0 0 0 {name=R3 w=12.5e-6 l=21.95e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 450 -30 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 450 30 0 0 {name=l6 lab=vdrv}
