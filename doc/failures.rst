@@ -269,3 +269,23 @@ moved away from the ground bus. The base nets now carry 35.8 and 36.1 fF,
 dp and dn 9.4 fF, and the same command gives 8.14 dB. The stretch row
 gain_ripple, already missed, moved from 3.3 to 3.58 dB at tt
 (``signoff sim signoff/thimble.toml sp_high --corner tt`` of 2026-12-22).
+
+
+Low-range gain with the wiring resistance
+-----------------------------------------
+
+After the redraw, ``layout/wiring_resistance.py`` added the drawn base,
+emitter and ``vcas`` resistance to copies of the runs of ``signoff sim
+signoff/thimble.toml sp_low --corner slow_cold`` of 2026-12-22. At 85 C the
+low range's gain from 22 to 30 GHz fell from 8.12 to 7.59 dB, under the
+8 dB of gain_band_low. Taking the paths in groups, the output bases cost
+0.22 dB, the emitters 0.21 dB, the driver's bases 0.05 dB and the ``vcas``
+line 0.04 dB. The gain was lowest at 30 GHz, because the base tracks' 36 fF
+a side had pulled the interstage's resonance down.
+
+The interstage inductor was cut from 0.5 to 0.45 nH, which brings the
+resonance back up. The same runs then give 8.84 dB drawn and 8.26 dB with
+the resistance, and the gain ripple at tt falls from 3.59 to 3.50 dB. Every
+other row held on the benches that were rerun (sp_high and sp_low at every
+corner, large_22g and large_30g at slow_cold and fast_hot, large_26g and
+compress_low at slow_cold, soa_overdrive_22g at slow_cold and fast_hot).

@@ -98,32 +98,37 @@ the row and lands through 16 cuts of Via2, Via3 and Via4 each and two
 TopVia1. Each bar is so fed from both ends. bop leaves at the left edge and
 bon at the right edge, both on the lower track. At the axis the nets change
 tracks, bop on a TopMetal1 jog and bon over it on a TopMetal2 bridge with one
-TopVia2 at each end. Each side then has one unit on the lower track with long
-drops (Q4, Q7) and one on the upper track with short drops (Q5, Q6), and the
-two nets are mirror images of each other but for the crossing. The upper
-bon track runs on past Q6 as far as the bop track reaches past Q5, so that
-both nets carry the same metal.
+TopVia2 at each end. bop hops over a short piece of TopMetal2 on its upper
+track, with one TopVia2 at each end, so that both nets pass two TopVia2 on
+the way to their upper unit. Each side then has one unit on the lower track
+with long drops (Q4, Q7) and one on the upper track with short drops (Q5,
+Q6). The upper bon track runs on past Q6 as far as the bop track reaches
+past Q5, so that both nets carry the same metal.
 
-The table gives the resistance from each port to a unit's base bar, from
-the kit's sheet resistances (88 mohm/sq on Metal2, 18 mohm/sq on TopMetal1,
-11 mohm/sq on TopMetal2). It leaves out the vias, whose counts are given
-above, and the bar itself. The two sides differ by 0.02 ohm, against 8 ohm
-of Metal2 on bop and about 1 ohm on bon on the earlier core.
+``layout/wiring_resistance.py`` adds up each path from the drawing, with
+the sheet and cut resistances of the kit's Magic extraction rules (typical
+corner): 110 mohm/sq on Metal1, 88 mohm/sq on Metal2 to Metal5, 18 mohm/sq
+on TopMetal1, 11 mohm/sq on TopMetal2, 9 ohm a cut of Via1 to Via4,
+2.2 ohm a TopVia1 and 1.1 ohm a TopVia2. Run without arguments, it prints
+the table below. A unit's figure is its two feeds in parallel (track, hop,
+via stack of 2.79 ohm and drop) plus the 36 Via1 of its bar.
 
 ========  ==========  ======================  ==========  ===========
 Unit      Side        Track to the two drops  Drop        Unit (ohm)
 ========  ==========  ======================  ==========  ===========
-Q4        bop         0.13 and 0.31 ohm       1.03 ohm    0.62
-Q5        bop         0.94 and 1.13 ohm       0.35 ohm    0.69
-Q6        bon         0.64 and 0.82 ohm       0.35 ohm    0.54
-Q7        bon         0.35 and 0.53 ohm       1.03 ohm    0.73
+Q4        bop         11.7 and 28.3 um        11.7 um     2.27
+Q5        bop         80.2 and 96.8 um, hop   4.0 um      3.42
+Q6        bon         51.5 and 68.1 um, hop   4.0 um      3.29
+Q7        bon         32.0 and 48.5 um        11.7 um     2.38
 ========  ==========  ======================  ==========  ===========
 
-Taking the two units of a side in parallel gives 0.33 ohm for bop and 0.31
-ohm for bon.
+Taking the two units of a side in parallel gives 1.36 ohm for bop and
+1.38 ohm for bon. On the earlier core bop had about 8 ohm of Metal2 and one
+Via1 a tap, and bon about 1 ohm.
 
 Each cascode base bar has five Via1 at each end into a short Metal2 strip
-with a 0.4 um Metal2 drop to the ``vcas`` line, 0.75 ohm a drop. Vias along
+with a 0.4 um Metal2 drop to the ``vcas`` line, 2.48 ohm an end with its
+vias. Vias along
 the whole bar would need a Metal2 strip under the collector strap of the
 unit below, which added 3 fF between ``vcas`` and each middle node. The
 ``vcas`` line is Metal2, 0.3 um wide, and runs between the two rows from edge
@@ -276,7 +281,7 @@ Extracted wiring capacitance
 below, each net's figure being the sum of the capacitors in
 ``build/extracted/core.spice`` that name the net. The figures include the
 metal inside the npn13G2 PCells, which Magic extracts as wiring too. Every
-partner pair matches within 0.3 fF.
+partner pair matches within 0.5 fF.
 
 =======  ==========  ==========  =======================================
 Net      Total (fF)  To gnd      Largest coupling
@@ -285,8 +290,8 @@ bdp      7.36        3.98        edp 2.97
 bdn      7.36        3.98        edn 2.97
 dp       9.38        7.02        edp 2.23
 dn       9.38        7.03        edn 2.23
-bop      35.81       31.83       bon 3.58
-bon      36.11       32.11       bop 3.58
+bop      36.64       32.61       bon 3.60
+bon      36.15       32.14       bop 3.60
 mp       17.16       9.60        vcas 4.36, cp 2.95
 mn       17.25       9.55        vcas 4.36, cn 2.88
 mp2      17.16       9.60        vcas 4.36, cp 2.95
@@ -306,6 +311,81 @@ extracted core gives 11.73 dBm at tt, 11.01 dBm at slow_cold and 12.25 dBm
 at fast_hot at -3 dBm drive and 26 GHz (row ``core_function``, at least
 5 dBm).
 
+Wiring resistance
+-----------------
+
+The extraction gives the core's wiring capacitance but not its resistance,
+so ``layout/wiring_resistance.py`` adds the drawn resistance to a copy of a
+sign-off run folder and runs it again: the base paths above, the emitter
+plates and ground bus of the output units (0.42 to 0.45 ohm), the middle
+nodes' straps (0.19 ohm at the collector, 0.17 ohm at the cascode's
+emitter), the driver's bases and emitters (3.19 and 0.52 ohm), and the
+``vcas`` line as a ladder between its two edge ports with each cascode bar
+tapping it at both ends. It then runs the bench's own post step. You run
+it on a folder of ``signoff sim``, for example:
+
+.. code-block:: sh
+
+   signoff sim signoff/thimble.toml sp_low --corner slow_cold
+   build/venv/bin/python layout/wiring_resistance.py \
+       build/signoff/thimble.sim.sp_low/spec/sp_low/slow_cold_temp_85
+
+With the interstage at 0.45 nH, the runs of 2026-12-22 at slow_cold and
+85 C give:
+
+==============================  ==========  ===============  ==========
+Figure                          Drawn       With resistance  Limit
+==============================  ==========  ===============  ==========
+gain, high range (dB)           15.22       14.58            10
+gain, low range (dB)            8.84        8.26             8
+s11, high range (dB)            -10.05      -10.07           -7
+s11, low range (dB)             -10.06      -10.10           -7
+Rollett K, high range           25.4        18.6             1
+output at 26 GHz (dBm)          10.29       10.05            5
+PAE at 26 GHz (%)               21.9        21.0             6
+==============================  ==========  ===============  ==========
+
+Every row holds with the resistance. The low range's gain loses 0.58 dB,
+about equally to the output bases and to the emitters, and it was the first
+to miss: with the interstage at its earlier 0.5 nH the same runs gave
+8.12 dB drawn and 7.59 dB with resistance. The interstage was retuned to
+0.45 nH for the base tracks' capacitance (the design failures note, "Low
+range gain with the wiring resistance").
+
+Heat
+----
+
+The kit's VBIC cards model each HBT's own heating (``rth`` of about
+1.75 kK/W for an Nx=8 unit), but not the heat from its neighbours. The
+centre units of the output row sit between more neighbours than the outer
+ones, so they run warmer. ``layout/thermal.py`` (under ``$PYTHON_EXE``)
+takes each HBT's emitter fingers from the GDS and its power from an
+operating point of the run, spreads the power over the fingers as point
+sources on a half-space of silicon (148 W/(m K) at 300 K, falling as
+T^-1.3), and runs the operating point again with each device's rise from
+its neighbours as ``dtemp``. With ``--drive-raw`` it takes the powers as
+averages over a driven transient instead. The runs of 2026-12-22 on the
+``sp_high`` folders of ``signoff sim`` give:
+
+==============================  ==========  ==========  ===========  ===============
+Case                            p units     n units     n over p     output current
+==============================  ==========  ==========  ===========  ===============
+tt, 27 C, idle                  1.54 K      1.81 K      +0.44 %      -0.34 %
+slow_cold, -20 C, idle          1.15 K      1.36 K      +0.29 %      -0.27 %
+slow_cold, 85 C, idle           1.67 K      1.97 K      +0.36 %      -0.38 %
+fast_hot, 85 C, idle            2.10 K      2.47 K      +0.62 %      -0.40 %
+fast_hot, 85 C, +3 dBm, 22 GHz  1.22 K      1.48 K      +0.45 %      -0.48 %
+==============================  ==========  ==========  ===========  ===============
+
+The n units (Q6, Q7) run 0.2 to 0.4 K warmer than the p units (Q4, Q5) and
+draw up to 0.62 % more current, well under 2 %, so the references stay
+where they are. The output reference Q12 on the axis runs 0.2 to 0.3 K
+above the units' mean, which lowers the output stage's current by up to
+0.48 %. The driver reference Q3 runs about 0.8 K above Q1 and Q2, between
+the two. The estimate leaves out the heat that the metal above carries sideways and
+takes the substrate as infinitely deep, so it overstates the coupling a
+little.
+
 Layout fault
 ------------
 
@@ -318,8 +398,8 @@ and LVS still pass. ``signoff extract signoff/core.toml core`` on a patched
 copy of the tree, of 2026-12-22, gives cp 69.18 fF and cn 82.41 fF, 48.6
 and 61.5 fF more than the table above. On that copy, ``signoff sim
 signoff/thimble.toml sp_low --corner slow_cold`` gives ``gain_min_db`` =
-3.66 dB at 85 C, against 8.14 dB on the unpatched tree, so the row
-``gain_band_low`` (at least 8 dB) fails.
+4.33 dB at 85 C with the interstage at 0.45 nH, against 8.84 dB on the
+unpatched tree, so the row ``gain_band_low`` (at least 8 dB) fails.
 
 Known limits
 ------------
@@ -332,16 +412,16 @@ collector capacitance.
 The redraw costs base capacitance. Bringing bop and bon to the side edges
 with equal resistance takes about 100 um of TopMetal1 a net, and the base
 nets carry 36 fF against 11.2 fF on the earlier core, dp and dn 9.4 fF
-against 3.9 fF. The low range's gain at the top of the band fell with it,
-and ``gain_band_low`` at slow_cold and 85 C keeps 0.14 dB of margin
-(``doc/failures.rst``, "Low-range gain after the core's redraw").
+against 3.9 fF. The interstage was retuned for it, and ``gain_band_low`` at
+slow_cold and 85 C keeps 0.84 dB of margin, 0.26 dB with the wiring
+resistance.
 
-Within a side, the unit on the long drops sees about 0.1 to 0.2 ohm more
-than the unit on the short drops. The sides match, because each has one of
-each.
+Within a side, the unit on the upper track sees about 1 ohm more than the
+unit on the lower track, because of its longer track and the two TopVia2.
+The sides match, because each has one of each.
 
 The ``vcas`` line is 0.3 um of Metal2 from edge to edge, about 16 ohm from
-an edge to the axis. It carries only base currents and relies on the bias
+an edge to the axis, which the wiring-resistance run includes. It carries only base currents and relies on the bias
 block's decoupling at both edges.
 
 The outer contact row at each resistor end carries less than the inner row,
