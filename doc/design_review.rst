@@ -291,6 +291,40 @@ the model and the datasheet, which follow as their own work.
        them.
      - psat_22g_slow_hot, psat_26g_slow_hot, psat_30g_slow_hot,
        pae_26g_slow_hot
+   * - W5
+     - Capacitance-only extraction hid the core's base wiring. bop ran about
+       27 um of 0.3 um Metal2 (about 8 ohm) and bon about 1 ohm, and every
+       output and cascode base tap had one Via1.
+     - high
+     - Every output base bar has 36 Via1 and is fed from both ends over
+       via stacks from two TopMetal1 tracks, and bop and bon are mirror
+       images, each with one TopVia2 hop, 1.36 and 1.38 ohm a side. The
+       cascode bars have five Via1 at each end. The resistance of every
+       base, emitter and ``vcas`` path is added to copies of sp_high, sp_low
+       and large_26g at slow_cold and 85 C. The low range's gain fell under
+       its limit with it, and the interstage was retuned to 0.45 nH (8.84 dB
+       drawn, 8.26 dB with the resistance).
+     - ``layout/wiring_resistance.py`` and its runs in the layout note;
+       gain_band_low on the redrawn core
+   * - W6
+     - The npn13G2 p+ rings had no contacts or metal, the one tie strip was
+       about 22 um from the cascodes, and the resistors had no guard.
+     - medium
+     - Every HBT's ring has contacts on all four sides under a Metal1 strap
+       tied to gnd, and tie rows of 299 and 284 contacts run below the
+       output row and above the cascode row. The resistors keep the tie row
+       under the ground bus and have no guard ring of their own.
+     - DRC and LVS of ``signoff run signoff/core.toml``; every row on the
+       redrawn core
+   * - W7
+     - Six ports were labelled inside the block on low metal, one under a
+       Metal4 plate, and no fill exclusion covered the RF nets.
+     - medium
+     - Every port is labelled on a stub that reaches the cell's edge, with
+       its layer and position in the layout note, and NoMetFiller covers
+       the driver, the base tracks, the output rows and the collector exits
+       (6,179 um2).
+     - the redrawn core; LVS of ``signoff run signoff/core.toml``
    * - W8
      - The kick row compared the peak in the 2 ns after the kick with the
        next 1 ns, so a weakly excited mode that grows slowly could pass. The
@@ -317,3 +351,12 @@ the model and the datasheet, which follow as their own work.
        the output's third harmonic (out_h3_dbc, -17.1 dBc at slow_cold and
        26 GHz). The header is corrected.
      - ``tests/test_soa.py``, ``tests/test_netlist.py``; every soa post step
+   * - W10
+     - The placement cancelled linear thermal gradients only, and the centre
+       units ran about 0.5 K hotter than the outer ones.
+     - low
+     - ``layout/thermal.py`` adds each HBT's rise from its neighbours' heat
+       and reruns the operating point. The n units run 0.2 to 0.4 K above
+       the p units and draw at most 0.62 % more (fast_hot, 85 C), under 2 %,
+       so the references stay on the axis.
+     - ``layout/thermal.py`` and its runs in the layout note
