@@ -312,8 +312,9 @@ the model and the datasheet, which follow as their own work.
      - medium
      - Every HBT's ring has contacts on all four sides under a Metal1 strap
        tied to gnd, and tie rows of 299 and 284 contacts run below the
-       output row and above the cascode row. The resistors keep the tie row
-       under the ground bus and have no guard ring of their own.
+       output row and above the cascode row. The resistors are drawn
+       without a guard ring, and their nearest ties are the ring straps of
+       the driver row just above them.
      - DRC and LVS of ``signoff run signoff/core.toml``; every row on the
        redrawn core
    * - W7
