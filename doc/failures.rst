@@ -285,7 +285,33 @@ a side had pulled the interstage's resonance down.
 
 The interstage inductor was cut from 0.5 to 0.45 nH, which brings the
 resonance back up. The same runs then give 8.84 dB drawn and 8.26 dB with
-the resistance, and the gain ripple at tt falls from 3.59 to 3.50 dB. Every
+the resistance, and the gain ripple at tt falls from 3.59 to 3.50 dB. With
+the shunt later cut to 260 ohm for the EVM (next note) they give 8.65 and
+8.07 dB. Every
 other row held on the benches that were rerun (sp_high and sp_low at every
 corner, large_22g and large_30g at slow_cold and fast_hot, large_26g and
 compress_low at slow_cold, soa_overdrive_22g at slow_cold and fast_hot).
+
+
+EVM after the redraw
+--------------------
+
+The CI run of 2026-12-22 on the redrawn core, with the interstage at
+0.45 nH, met every row but the stretch row evm: -24.76 dB at slow_cold
+against -25 dB (tt -26.50 dB, fast_hot -25.20 dB). The equalized EVM was
+-29.6 dB, so the loss was the in-band tilt of the gain and phase around
+26 GHz, not the compression. The drawn core's larger base and collector
+capacitance had moved the interstage and the collector tank apart, and
+slow_cold and fast_hot tilt the band in opposite directions.
+
+The model was refitted at slow_cold, fast_hot and tt with only the linear
+part simulated again (the stepped drive of the CI run kept), for the
+interstage inductor (0.40 to 0.50 nH), its shunt (37 to 40 um of rsil),
+its coupling capacitors (16 to 17.5 um) and the collector choke (0.67 to
+0.73 nH). Each change that helped one of slow_cold and fast_hot cost the
+other about as much, so the best worst case stays near -25.1 dB. The shunt
+was cut from 40 to 37 um (280 to 260 ohm), which flattens the tank and
+gave -25.12 dB at slow_cold and -25.38 dB at fast_hot in that refit, with
+8.07 dB of low-range gain at slow_cold and 85 C with the wiring resistance.
+``signoff sim signoff/thimble.toml model`` then gave -25.13 dB at
+slow_cold, the worst corner, and the gain ripple at tt fell to 3.38 dB.

@@ -330,27 +330,27 @@ it on a folder of ``signoff sim``, for example:
    build/venv/bin/python layout/wiring_resistance.py \
        build/signoff/thimble.sim.sp_low/spec/sp_low/slow_cold_temp_85
 
-With the interstage at 0.45 nH, the runs of 2026-12-22 at slow_cold and
-85 C give:
+With the interstage at 0.45 nH and its shunt at 260 ohm, the runs of
+2026-12-22 at slow_cold and 85 C give:
 
 ==============================  ==========  ===============  ==========
 Figure                          Drawn       With resistance  Limit
 ==============================  ==========  ===============  ==========
-gain, high range (dB)           15.22       14.58            10
-gain, low range (dB)            8.84        8.26             8
-s11, high range (dB)            -10.05      -10.07           -7
-s11, low range (dB)             -10.06      -10.10           -7
-Rollett K, high range           25.4        18.6             1
-output at 26 GHz (dBm)          10.29       10.05            5
-PAE at 26 GHz (%)               21.9        21.0             6
+gain, high range (dB)           15.08       14.44            10
+gain, low range (dB)            8.65        8.07             8
+s11, high range (dB)            -10.07      -10.09           -7
+s11, low range (dB)             -10.08      -10.12           -7
+Rollett K, high range           27.6        20.3             1
+output at 26 GHz (dBm)          10.26       10.02            5
+PAE at 26 GHz (%)               21.7        20.9             6
 ==============================  ==========  ===============  ==========
 
 Every row holds with the resistance. The low range's gain loses 0.58 dB,
-about equally to the output bases and to the emitters, and it was the first
-to miss: with the interstage at its earlier 0.5 nH the same runs gave
-8.12 dB drawn and 7.59 dB with resistance. The interstage was retuned to
-0.45 nH for the base tracks' capacitance (the design failures note, "Low
-range gain with the wiring resistance").
+about equally to the output bases and to the emitters, and it has the least
+margin. With the interstage at its earlier 0.5 nH the same runs gave
+8.12 dB drawn and 7.59 dB with resistance, which is why the interstage was
+retuned (the design failures note, "Low-range gain with the wiring
+resistance" and "EVM after the redraw").
 
 Heat
 ----
@@ -398,8 +398,8 @@ and LVS still pass. ``signoff extract signoff/core.toml core`` on a patched
 copy of the tree, of 2026-12-22, gives cp 69.18 fF and cn 82.41 fF, 48.6
 and 61.5 fF more than the table above. On that copy, ``signoff sim
 signoff/thimble.toml sp_low --corner slow_cold`` gives ``gain_min_db`` =
-4.33 dB at 85 C with the interstage at 0.45 nH, against 8.84 dB on the
-unpatched tree, so the row ``gain_band_low`` (at least 8 dB) fails.
+4.33 dB at 85 C with the interstage at 0.45 nH and its shunt at 280 ohm,
+against 8.84 dB on the unpatched tree, so the row ``gain_band_low`` (at least 8 dB) fails.
 
 Known limits
 ------------
@@ -413,7 +413,7 @@ The redraw costs base capacitance. Bringing bop and bon to the side edges
 with equal resistance takes about 100 um of TopMetal1 a net, and the base
 nets carry 36 fF against 11.2 fF on the earlier core, dp and dn 9.4 fF
 against 3.9 fF. The interstage was retuned for it, and ``gain_band_low`` at
-slow_cold and 85 C keeps 0.84 dB of margin, 0.26 dB with the wiring
+slow_cold and 85 C keeps 0.65 dB of margin, 0.07 dB with the wiring
 resistance.
 
 Within a side, the unit on the upper track sees about 1 ohm more than the

@@ -44,8 +44,8 @@ C {sg13g2_pr/cap_cmim.sym} 600 300 0 0 {name=C3 model=cap_cmim w=30e-6 l=30e-6 m
 C {lab_pin.sym} 600 270 0 0 {name=l17 lab=refo}
 C {lab_pin.sym} 600 330 0 0 {name=l18 lab=gnd}
 T {1.35 pF decouples the reference} 630 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 150 450 1 0 {name=R4 w=1e-6 l=40e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 150 450 1 0 {name=R4 w=1e-6 l=37e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 120 450 0 0 {name=l19 lab=dp}
 C {lab_pin.sym} 180 450 0 1 {name=l20 lab=dn}
 C {lab_pin.sym} 150 480 0 0 {name=l21 lab=gnd}
-T {280 ohm across the tank, flattens the band} 120 490 0 0 0.2 0.2 {}
+T {260 ohm across the tank, flattens the band} 120 490 0 0 0.2 0.2 {}
