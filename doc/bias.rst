@@ -161,7 +161,8 @@ base current there swings by about 8 mA a cycle through the junction
 capacitances.
 
 With ``signoff sim signoff/thimble.toml vcas_loop --corner CORNER`` on
-2026-12-22, the margins are:
+2026-12-22, on the redrawn core, the margins are as below. The CI run of
+the same day at commit 91a031c gives the same to within 0.01 degree.
 
 ===========  ============  ==============  ============  ==============
 Corner       Idle (deg)    Loaded (deg)    Idle UGF      Loaded UGF

@@ -304,12 +304,12 @@ refo     3.89        2.58        bro 0.44, cn 0.39
 bro      3.16        2.29        refo 0.44, cn 0.20
 =======  ==========  ==========  =======================================
 
-``signoff run signoff/core.toml`` of 2026-12-22 ends in SIGNOFF PASS with
-``core.wiring_fF`` = 249.90 fF, the sum of every wiring capacitor in the
-extracted core, and ``core.area_um2`` = 8913.2. The whole circuit with the
-extracted core gives 11.73 dBm at tt, 11.01 dBm at slow_cold and 12.25 dBm
-at fast_hot at -3 dBm drive and 26 GHz (row ``core_function``, at least
-5 dBm).
+``signoff run signoff/core.toml`` in the CI run of 2026-12-22 at commit
+91a031c ends in SIGNOFF PASS with ``core.wiring_fF`` = 250.75 fF, the sum of
+every wiring capacitor in the extracted core, and ``core.area_um2`` =
+8913.2. The whole circuit with the extracted core gives 11.74 dBm at tt,
+10.92 dBm at slow_cold and 12.43 dBm at fast_hot at -3 dBm drive and 26 GHz
+(row ``core_function``, at least 5 dBm).
 
 Wiring resistance
 -----------------

@@ -48,35 +48,48 @@ Every binding row of the specification is met at every corner (tt,
 slow_cold, fast_hot), at every temperature a row names and at every mismatch
 sample, with the core drawn and extracted. The figures below are the worst
 of each row from `bash .ci/run` in a clean clone with an empty `HOME` on
-2026-12-22, whose two sign-off runs both end in SIGNOFF PASS. The
-datasheet, doc/datasheet.rst, lists every row and figure with its corner and
-source, and its tables and plots are generated from that run by
+2026-12-22, at commit 91a031c, whose two sign-off runs both end in SIGNOFF
+PASS. The datasheet, doc/datasheet.rst, lists every row and figure with its
+corner and source, and its tables and plots are generated from that run by
 `make datasheet`.
 
 | Row | Limit | Worst | Source |
 |---|---|---|---|
-| Small-signal gain, 22 to 30 GHz, high range | at least 10 dB | 15.9 dB | extracted core |
-| Output power at -3 dBm drive, 22, 26 and 30 GHz | at least 5 dBm | 10.3 dBm (30 GHz) | extracted core |
-| PAE at -3 dBm drive, 26 GHz | at least 6 % | 20.5 % | extracted core |
-| Input return loss, 22 to 30 GHz, both ranges | at most -7 dB | -9.76 dB | extracted core |
-| Rollett K and \|delta\|, 1 to 60 GHz, both ranges | above 1, below 1 | 23.3, 0.649 | extracted core |
-| Low-range supply current share | at most 40 % | 36.8 % | extracted core |
-| Low-range gain and OP1dB at 26 GHz | at least 8 dB, -4 dBm | 13.0 dB, 7.04 dBm | extracted core |
-| Supply power at tt | at most 75 mW | 59.7 mW | extracted core |
-| Model OP1dB against the transistors | at most 0.5 dB | 0.04 dB | model |
-| 64-QAM 4 GBd EVM at 4 dB below OP1dB (stretch) | at most -25 dB | -25.4 dB | model |
+| Small-signal gain, 22 to 30 GHz, high range | at least 10 dB | 15.1 dB | extracted core |
+| Output power at -3 dBm drive, 22, 26 and 30 GHz | at least 5 dBm | 10.2 dBm (30 GHz) | extracted core |
+| PAE at -3 dBm drive, 26 GHz | at least 6 % | 21.0 % | extracted core |
+| Input return loss, 22 to 30 GHz, both ranges | at most -7 dB | -9.79 dB | extracted core |
+| Rollett K and \|delta\|, 1 to 60 GHz, both ranges | above 1, below 1 | 27.6, 0.649 | extracted core |
+| Low-range supply current share | at most 40 % | 37.0 % | extracted core |
+| Low-range gain and OP1dB at 26 GHz | at least 8 dB, -4 dBm | 12.3 dB, 7.20 dBm | extracted core |
+| Supply power at tt | at most 75 mW | 58.5 mW | extracted core |
+| Model OP1dB against the transistors | at most 0.5 dB | 0.06 dB | model |
+| 64-QAM 4 GBd EVM at 4 dB below OP1dB (stretch) | at most -25 dB | -25.1 dB | model |
 | Output power at -3 dBm, 26 GHz (stretch) | at least 7 dBm | 10.9 dBm | extracted core |
+
+The project's own rows are met too. Those that bound the worst cases are:
+
+| Row of the project's own | Limit | Worst | Where |
+|---|---|---|---|
+| Output power at -3 dBm drive, slow process at 85 C, 22, 26 and 30 GHz | at least 5 dBm | 8.15 dBm | 30 GHz |
+| PAE at -3 dBm drive, slow process at 85 C, 26 GHz | at least 6 % | 21.7 % | 26 GHz |
+| Peak Vcb of every HBT, -3 and +3 dBm, 22, 26 and 30 GHz | at most 3.8 V | 2.36 V | cascode, +3 dBm, 22 GHz, fast_hot |
+| Resistor DC current against its rating, idle and +3 dBm | at most 100 % | 93.4 % | driver emitter rsil, 22 GHz, fast_hot |
+| Low-range gain, 22 to 30 GHz | at least 8 dB | 8.65 dB | slow_cold, 85 C |
+| Phase margin of the vcas loop, idle and loaded | at least 45 degrees | 92.4 degrees | fast_hot |
 
 "Extracted core" means the drawn core extracted by Magic (capacitance
 only) with the other four blocks as schematics, and "model" the Wiener
-model of doc/model.rst, fitted at each corner from the same run. The
-project's own rows (SOA, ring-down, regulator loop, open pins, model gain)
-are met too. One design target of the project's own stays missed and
-printed: the gain ripple from 22 to 30 GHz at tt is 3.3 dB against 3 dB,
-after three recorded attempts (doc/failures.rst). The SOA limits are the
-minimums of the SG13G2 Process Specification, section 3.1. The crossings of
-process, passives, supply and temperature are in doc/crossings.rst, and the
-layout in doc/layout.rst.
+model of doc/model.rst, fitted at each corner from the same run. The drawn
+core's wiring resistance, which the extraction leaves out, is added in a
+rerun of its own at slow_cold and 85 C (doc/layout.rst), where the low
+range's gain keeps 8.07 dB. One design target of the project's own stays
+missed and printed: the gain ripple from 22 to 30 GHz at tt is 3.4 dB
+against 3 dB, after three recorded attempts (doc/failures.rst). The SOA
+limits are the minimums of the SG13G2 Process Specification, section 3.1,
+and the resistor ratings those of its sections 2.7, 2.8 and 2.15. The
+crossings of process, passives, supply and temperature are in
+doc/crossings.rst, and the layout in doc/layout.rst.
 
 ## No logic
 
@@ -126,8 +139,10 @@ that everything that failed stands in `signoff/pending`, with its reason.
 ## Release
 
 `signoff run --release` was run on both configurations in the project's
-checkout on 2026-12-22, at commit eeb4052, whose circuits, benches and
-model are those of the CI run above.
+checkout on 2026-12-22, at commit eeb4052. It has not been run again since
+the repairs of the landed design's review (the redrawn core, the interstage
+retuned, the resistor ratings and the rows added), so the table below is
+that of the earlier circuit. The CI run above is the current one.
 
 | Configuration | Verdict | What it judged |
 |---|---|---|
@@ -137,7 +152,7 @@ model are those of the CI run above.
 Both pass because every binding row is met with the core extracted and
 nothing of the specification's stands in `signoff/pending`. The one line
 left there, `ripple_target`, is a design target of the project's own, which
-the release does not judge: the gain ripple from 22 to 30 GHz at tt is
+the release does not judge: the gain ripple from 22 to 30 GHz at tt was
 3.3 dB against 3 dB after three recorded attempts, and it stays printed as
 the stretch row `gain_ripple`. Liberty, timing arcs and logic are not
 applicable, because thimble is an RF amplifier with no logic.
