@@ -7,7 +7,7 @@ cascode output stage, and a Guanella transmission-line balun turns the
 collectors' 200 ohm differential load into a single-ended 50 ohm output.
 You feed it a differential signal from a 100 ohm source, a 50 uA bias
 reference and a static range level, and it runs from one 1.6 V supply. In
-the high range it delivers 10.3 to 12.4 dBm into 50 ohm at -3 dBm of drive
+the high range it delivers 10.2 to 12.4 dBm into 50 ohm at -3 dBm of drive
 from 22 to 30 GHz. The low range cuts the supply current to about 37% for
 short-range use and keeps the match, the band and unconditional stability.
 These figures, like every other here, come from the CI run named under
@@ -74,13 +74,14 @@ Where the figures come from
 ---------------------------
 
 Every figure below comes from one sign-off run: ``bash .ci/run`` in a clean
-clone of the project with an empty ``HOME`` on 2026-12-22, which runs
+clone of the project with an empty ``HOME`` on 2026-12-22, at commit
+91a031c, which runs
 ``signoff run signoff/thimble.toml`` and ``signoff run signoff/core.toml``.
 The tables below and the plots are generated from that run's folder by
 ``make datasheet RUN=FOLDER``. The drawn core's own configuration ends in
 SIGNOFF PASS: zero DRC errors, an LVS match, and the output power at 26 GHz
 on the extracted core at least 10.9 dBm at every corner. The whole circuit's
-configuration also ends in SIGNOFF PASS, with all four planted faults
+configuration also ends in SIGNOFF PASS, with all five planted faults
 caught.
 
 Each figure names its source:
@@ -200,9 +201,7 @@ Limitations
   end, and their rating assumes that the inner row carries 65 % of the
   current (doc/layout.rst). The resistor_current rows hold every resistor to
   its rating at idle and at +3 dBm drive. At 26 GHz the driver's emitter
-  resistors are the tightest, at 91 to 92 % of their 5.1 mA, and the 13 ohm
-  driver supply filter (rsil, 12.5 um wide) carries 9.3 mA, 86 % of 10.8 mA
-  (``signoff sim signoff/thimble.toml soa_overdrive --corner CORNER`` at tt,
-  slow_cold and fast_hot, 2026-12-22). At 22 and 30 GHz the emitter
-  resistors reach 92.5 and 92.3 % at tt (soa_overdrive_22g and
-  soa_overdrive_30g, same date).
+  resistors are the tightest, at 91.5 to 92.3 % of their 5.1 mA, and the
+  13 ohm driver supply filter (rsil, 12.5 um wide) carries up to 86.6 % of
+  its 10.8 mA. At 22 GHz the emitter resistors reach 93.4 % and at 30 GHz
+  92.7 %, both at fast_hot.
