@@ -45,9 +45,9 @@ Element                             Value and purpose
 input coupling (cap_cmim)           1.3 pF a side
 input series inductor               0.236 nH a side, tunes the base reactance
 input shunt (rppd)                  100 ohm a side, sets the real part
-interstage inductor                 0.45 nH centre-tapped, k = 0.6
+interstage inductor                 0.43 nH centre-tapped, k = 0.6
 interstage shunt (rsil)             260 ohm across the tank, flattens the band
-interstage coupling (cap_cmim)      430 fF a side
+interstage coupling (cap_cmim)      510 fF a side
 driver supply filter                13 ohm rsil and 2.4 pF
 collector choke                     0.70 nH centre-tapped, resonates the
                                     collector and the trap

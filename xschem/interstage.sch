@@ -11,7 +11,7 @@ C {iopin.sym} -400 -540 0 0 {name=p4 lab=bon}
 C {iopin.sym} -400 -520 0 0 {name=p5 lab=refo}
 C {iopin.sym} -400 -500 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 -480 0 0 {name=p7 lab=gnd}
-C {spiral_ct.sym} 150 0 0 0 {name=L1 spiceprefix=X l=0.45n k=0.6}
+C {spiral_ct.sym} 150 0 0 0 {name=L1 spiceprefix=X l=0.43n k=0.6}
 C {lab_pin.sym} 120 0 0 0 {name=l1 lab=dp}
 C {lab_pin.sym} 180 0 0 0 {name=l2 lab=dn}
 C {lab_pin.sym} 150 -30 0 0 {name=l3 lab=vdrv}
@@ -26,11 +26,11 @@ C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C4 model=cap_cmim w=40e-6 l=40e-6 m=1
 C {lab_pin.sym} 600 -30 0 0 {name=l7 lab=vdrv}
 C {lab_pin.sym} 600 30 0 0 {name=l8 lab=gnd}
 T {2.4 pF} 630 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 150 0 0 {name=C1 model=cap_cmim w=16.8e-6 l=16.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 150 0 0 {name=C1 model=cap_cmim w=18.4e-6 l=18.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 120 0 0 {name=l9 lab=dp}
 C {lab_pin.sym} 0 180 0 0 {name=l10 lab=bop}
-T {430 fF coupling} 30 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 150 0 0 {name=C2 model=cap_cmim w=16.8e-6 l=16.8e-6 m=1 spiceprefix=X}
+T {510 fF coupling} 30 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 150 0 0 {name=C2 model=cap_cmim w=18.4e-6 l=18.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 120 0 0 {name=l11 lab=dn}
 C {lab_pin.sym} 300 180 0 0 {name=l12 lab=bon}
 C {sg13g2_pr/rsil.sym} 0 300 0 0 {name=R1 w=0.5e-6 l=20e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
