@@ -162,7 +162,7 @@ capacitances.
 
 With ``signoff sim signoff/thimble.toml vcas_loop --corner CORNER`` on
 2026-12-22, on the redrawn core, the margins are as below. The CI run of
-the same day at commit 91a031c gives the same to within 0.01 degree.
+the same day at commit 2ed05e8 gives the same to within 0.06 degree.
 
 ===========  ============  ==============  ============  ==============
 Corner       Idle (deg)    Loaded (deg)    Idle UGF      Loaded UGF

@@ -24,33 +24,42 @@ Results
 -------
 
 The figures below are the worst of each row at each crossing, from
-``make crossings`` of 2026-12-21 on the extracted core, after the ``vcas``
-regulator's ``Q1`` was widened to Nx=4. Every binding row and every row of
-the project's own is met. The stretch row gain_ripple is missed at two
+``make crossings`` of 2026-12-22 at commit 2ed05e8, on the redrawn core.
+It took 6.4 minutes on 8 cores. Every binding row and every row of the
+project's own is met. The stretch row gain_ripple is missed at two
 crossings, as it is at the typical corner.
 
 =========================================================  =============  ======  ======  ====
 Row (limit)                                                fast_hot_lowv  ss_bcs  ff_wcs  Unit
 =========================================================  =============  ======  ======  ====
-gain, 22 to 30 GHz, high range (at least 10)               19.54          16.63   20.32   dB
-gain_band_low, 22 to 30 GHz, low range (at least 8)        10.22          8.76    11.09   dB
-gain_low, 26 GHz, low range (at least 8)                   14.45          11.82   15.81   dB
-s11_high (at most -7)                                      -10.79         -11.51  -9.16   dB
-s11_low (at most -7)                                       -10.79         -11.46  -9.21   dB
-k_high (at least 1)                                        33.9           32.4    25.3
-psat_22g (at least 5)                                      11.04          9.39    12.59   dBm
-psat_26g (at least 5)                                      11.76          10.61   12.27   dBm
-psat_30g (at least 5)                                      10.95          10.45   11.23   dBm
-pae_26g (at least 6)                                       27.1           20.3    25.4    %
-supply_power (at most 75)                                  53.5           54.3    64.6    mW
+gain, 22 to 30 GHz, high range (at least 10)               18.85          15.97   19.62   dB
+gain_band_low, 22 to 30 GHz, low range (at least 8)        9.52           8.09    10.40   dB
+gain_low, 26 GHz, low range (at least 8)                   13.96          11.32   15.33   dB
+s11_high (at most -7)                                      -10.84         -11.53  -9.21   dB
+s11_low (at most -7)                                       -10.89         -11.54  -9.29   dB
+k_high (at least 1)                                        39.4           36.1    29.9
+psat_22g (at least 5)                                      10.94          9.33    12.55   dBm
+psat_26g (at least 5)                                      11.73          10.62   12.25   dBm
+psat_30g (at least 5)                                      10.92          10.40   11.20   dBm
+pae_26g (at least 6)                                       27.3           20.7    25.6    %
+supply_power (at most 75)                                  52.8           53.3    63.7    mW
 supply_ratio (at most 40)                                  36.8           36.5    36.8    %
-kick_high (at least 40)                                    81.9           86.5    89.8    dB
-kick_low (at least 40)                                     88.2           81.1    90.4    dB
-vcas_loop (at least 45)                                    93.8           92.2    92.7    deg
-vcas_hold (at most 20)                                     6.25           1.36    12.16   mV
-soa_vcb_overdrive (at most 3.8)                            1.66           1.52    1.79    V
-gain_ripple, stretch (at most 3)                           4.03           2.62    4.24    dB
+kick_high (at least 40)                                    83.5           95.1    98.7    dB
+kick_high_envelope (at least 0)                            10.4           11.2    4.3     dB
+kick_low (at least 40)                                     90.9           84.2    92.5    dB
+kick_low_envelope (at least 0)                             11.6           11.4    7.1     dB
+vcas_loop (at least 45)                                    93.8           92.2    92.8    deg
+vcas_hold (at most 20)                                     6.37           1.24    11.89   mV
+soa_vcb_overdrive (at most 3.8)                            1.64           1.50    1.78    V
+resistor_current (at most 100)                             91.2           99.0    85.4    %
+gain_ripple, stretch (at most 3)                           4.15           2.74    4.39    dB
 =========================================================  =============  ======  ======  ====
+
+The low range's gain at ss_bcs and 85 C was 7.92 dB with the interstage at
+0.45 nH and 430 fF, and it set the interstage's present tuning (the design
+failures note, "Low-range gain at a crossing"). The driver's emitter
+resistors carry 99.0 % of their rating at ss_bcs under +3 dBm, the closest
+that any resistor comes to its limit at any crossing or corner.
 
 The slow transistors with fast passives (``ss_bcs``) give the least gain,
 because the tuning that the fast passives shift upward meets the

@@ -75,7 +75,7 @@ Where the figures come from
 
 Every figure below comes from one sign-off run: ``bash .ci/run`` in a clean
 clone of the project with an empty ``HOME`` on 2026-12-22, at commit
-91a031c, which runs
+2ed05e8, which runs
 ``signoff run signoff/thimble.toml`` and ``signoff run signoff/core.toml``.
 The tables below and the plots are generated from that run's folder by
 ``make datasheet RUN=FOLDER``. The drawn core's own configuration ends in
@@ -201,7 +201,8 @@ Limitations
   end, and their rating assumes that the inner row carries 65 % of the
   current (doc/layout.rst). The resistor_current rows hold every resistor to
   its rating at idle and at +3 dBm drive. At 26 GHz the driver's emitter
-  resistors are the tightest, at 91.5 to 92.3 % of their 5.1 mA, and the
-  13 ohm driver supply filter (rsil, 12.5 um wide) carries up to 86.6 % of
-  its 10.8 mA. At 22 GHz the emitter resistors reach 93.4 % and at 30 GHz
-  92.7 %, both at fast_hot.
+  resistors are the tightest, at 91.7 to 92.4 % of their 5.1 mA, and the
+  13 ohm driver supply filter (rsil, 12.5 um wide) carries less, under 88 %
+  of its 10.8 mA. At 22 GHz the emitter resistors reach 93.3 % and at
+  30 GHz 92.8 %, both at fast_hot. At the ss_bcs crossing, outside the
+  sign-off corners, they reach 99.0 % (doc/crossings.rst).

@@ -75,44 +75,44 @@ Large-signal stress
 -------------------
 
 At -3 dBm drive the output stage runs into compression and its supply
-current rises from about 28 mA to 37 mA (58.5 mW at tt). The resistor
+current rises from about 28 mA to 36 mA (58.3 mW at tt). The resistor
 across the interstage tank limits the swing at the output bases, which keeps
 that rise smaller than in the first circuit (45 mA). The tables give the
 worst of tt, slow_cold and fast_hot, and of the slow process at 85 C where
 it is run, with the corner in parentheses. The figures come from the
 large-signal benches (large_22g, large_26g and large_30g at -3 dBm,
 soa_overdrive_22g, soa_overdrive and soa_overdrive_30g at +3 dBm) of the CI
-run of 2026-12-22 at commit 91a031c, on the redrawn core.
+run of 2026-12-22 at commit 2ed05e8, on the redrawn core.
 
 =====================================  ===================  ===================  ===================
 Figure at -3 dBm drive                 22 GHz               26 GHz               30 GHz
 =====================================  ===================  ===================  ===================
-lowest output (dBm)                    10.48 (slow, 85 C)   10.26 (slow, 85 C)   8.15 (slow, 85 C)
-collector second harmonic, CM (V)      0.36 (fast_hot)      0.12 (slow_cold)     0.13 (tt)
-output second harmonic (dBc)           -31.0 (fast_hot)     -35.0 (slow_cold)    -33.6 (slow_cold)
+lowest output (dBm)                    10.48 (slow, 85 C)   10.26 (slow, 85 C)   8.17 (slow, 85 C)
+collector second harmonic, CM (V)      0.37 (fast_hot)      0.12 (slow_cold)     0.13 (tt, fast_hot)
+output second harmonic (dBc)           -30.9 (fast_hot)     -35.1 (slow_cold)    -33.5 (slow_cold)
 output third harmonic (dBc)            -16.3 (slow_cold)    -17.2 (slow_cold)    -20.0 (tt)
-cascode peak Vcb (V)                   2.07 (fast_hot)      1.83 (fast_hot)      1.69 (fast_hot)
-cascode peak Vce (V)                   2.78 (fast_hot)      2.46 (fast_hot)      2.38 (fast_hot)
-driver peak Vce (V)                    1.79 (fast_hot)      1.78 (fast_hot)      1.69 (fast_hot)
+cascode peak Vcb (V)                   2.10 (fast_hot)      1.83 (fast_hot)      1.69 (fast_hot)
+cascode peak Vce (V)                   2.80 (fast_hot)      2.45 (fast_hot)      2.38 (fast_hot)
+driver peak Vce (V)                    1.78 (fast_hot)      1.77 (fast_hot)      1.68 (fast_hot)
 =====================================  ===================  ===================  ===================
 
 =====================================  ===================  ===================  ===================
 Figure at +3 dBm drive                 22 GHz               26 GHz               30 GHz
 =====================================  ===================  ===================  ===================
-lowest output (dBm)                    11.6 (slow_cold)     11.0 (slow_cold)     10.1 (slow_cold)
-collector second harmonic, CM (V)      0.42 (fast_hot)      0.20 (slow_cold)     0.30 (slow_cold)
-output second harmonic (dBc)           -31.0 (fast_hot)     -30.8 (slow_cold)    -26.3 (slow_cold)
+lowest output (dBm)                    11.5 (slow_cold)     10.9 (slow_cold)     10.0 (slow_cold)
+collector second harmonic, CM (V)      0.42 (fast_hot)      0.21 (slow_cold)     0.31 (slow_cold)
+output second harmonic (dBc)           -30.7 (fast_hot)     -30.8 (slow_cold)    -26.2 (slow_cold)
 output third harmonic (dBc)            -15.0 (fast_hot)     -16.9 (slow_cold)    -19.6 (fast_hot)
-cascode peak Vcb (V)                   2.36 (fast_hot)      1.89 (fast_hot)      1.91 (fast_hot)
-cascode peak Vce (V)                   3.06 (fast_hot)      2.47 (fast_hot)      2.59 (fast_hot)
-driver peak Vce (V)                    1.95 (fast_hot)      1.91 (fast_hot)      1.80 (fast_hot)
-driver peak Vcb (V)                    1.40 (fast_hot)      1.32 (fast_hot)      1.16 (fast_hot)
-``vcas`` move (mV)                     12.1 (slow_cold)     7.9 (slow_cold)      5.7 (slow_cold)
+cascode peak Vcb (V)                   2.37 (fast_hot)      1.88 (fast_hot)      1.90 (fast_hot)
+cascode peak Vce (V)                   3.07 (fast_hot)      2.47 (fast_hot)      2.58 (fast_hot)
+driver peak Vce (V)                    1.93 (fast_hot)      1.88 (fast_hot)      1.79 (fast_hot)
+driver peak Vcb (V)                    1.37 (fast_hot)      1.29 (fast_hot)      1.15 (fast_hot)
+``vcas`` move (mV)                     12.1 (slow_cold)     7.6 (slow_cold)      5.7 (slow_cold)
 =====================================  ===================  ===================  ===================
 
 The worst stress is at 22 GHz, below the second-harmonic trap, which is
 tuned for 26 GHz. There the collectors' common-mode second harmonic is three
-to four times its value at 26 GHz and adds to the cascode's peak Vcb: 2.36 V
+to four times its value at 26 GHz and adds to the cascode's peak Vcb: 2.37 V
 at +3 dBm and fast_hot. That is 62 % of the 3.8 V BVCBO minimum of the
 SG13G2 Process Specification, section 3.1. In the first circuit the
 collectors carried 0.79 V of common-mode second harmonic and the cascode
@@ -121,17 +121,17 @@ collectors carried 0.79 V of common-mode second harmonic and the cascode
 Two of the HBTs' peak Vce exceed the 1.4 V BVCEO minimum for part of each
 cycle, for different reasons:
 
-- The cascode's Vce reaches 3.06 V. Its base sits on ``vcas``, which the
+- The cascode's Vce reaches 3.07 V. Its base sits on ``vcas``, which the
   regulator and its decoupling hold at a low impedance, so the holes that
   avalanche makes in the collector junction leave through the base instead
   of being multiplied by the current gain. The limit that applies is then
   BVCBO, and the peak Vcb above stays under it.
-- The driver's Vce reaches 1.95 V. Its base is not held by a regulator but
+- The driver's Vce reaches 1.93 V. Its base is not held by a regulator but
   returns through the input network: the 100 ohm rppd shunt to the
   reference diode at DC, and the input series inductor to the 50 ohm source
   at the drive frequency. That is a low resistance next to the base's own
   input resistance, so the open-base figure BVCEO does not apply either,
-  and the driver's peak Vcb of 1.40 V is 37 % of BVCBO.
+  and the driver's peak Vcb of 1.37 V is 36 % of BVCBO.
 
 Each of these figures is held by a row of the project's own at every corner
 (the soa rows of the sign-off configuration, at 22, 26 and 30 GHz and at
@@ -152,18 +152,18 @@ under a decaying ring fails. Windows 120 dB or more below the first are left
 out, because the solver's noise (about 0.5 nV on the collectors) wanders
 there. A window that rises out of that floor still fails.
 
-The CI run of 2026-12-22 at commit 91a031c, on the redrawn core, gave:
+The CI run of 2026-12-22 at commit 2ed05e8, on the redrawn core, gave:
 
 ===========  ==============  ==============  ==============  ==============
 Corner       High ring-down  High envelope   Low ring-down   Low envelope
 ===========  ==============  ==============  ==============  ==============
-tt           84.7 dB         7.4 dB          90.6 dB         12.9 dB
-slow_cold    85.8 dB         8.6 dB          86.3 dB         12.2 dB
-fast_hot     83.1 dB         5.3 dB          87.2 dB         12.1 dB
+tt           86.4 dB         3.3 dB          95.3 dB         15.5 dB
+slow_cold    88.8 dB         5.4 dB          87.0 dB         12.1 dB
+fast_hot     83.1 dB         10.0 dB         91.2 dB         11.4 dB
 ===========  ==============  ==============  ==============  ==============
 
-The smallest envelope fall lies 2 to 2.5 ns after the kick, in the high
-range's common mode. A kick run takes about 7.5 s.
+The smallest envelope fall is in the high range's common mode, 3 ns after
+the kick. A kick run takes about 7.5 s.
 
 The ``vcas`` regulator's loop is described in the bias block note.
 

@@ -302,8 +302,9 @@ the model and the datasheet, which follow as their own work.
        cascode bars have five Via1 at each end. The resistance of every
        base, emitter and ``vcas`` path is added to copies of sp_high, sp_low
        and large_26g at slow_cold and 85 C. The low range's gain fell under
-       its limit with it, and the interstage was retuned to 0.45 nH with a
-       260 ohm shunt (8.65 dB drawn, 8.07 dB with the resistance).
+       its limit with it, and the interstage was retuned to 0.43 nH, 510 fF
+       of coupling and a 260 ohm shunt (8.74 dB drawn, 8.15 dB with the
+       resistance).
      - ``layout/wiring_resistance.py`` and its runs in the layout note;
        gain_band_low on the redrawn core
    * - W6

@@ -315,3 +315,25 @@ gave -25.12 dB at slow_cold and -25.38 dB at fast_hot in that refit, with
 8.07 dB of low-range gain at slow_cold and 85 C with the wiring resistance.
 ``signoff sim signoff/thimble.toml model`` then gave -25.13 dB at
 slow_cold, the worst corner, and the gain ripple at tt fell to 3.38 dB.
+
+
+Low-range gain at a crossing
+----------------------------
+
+``make crossings`` of 2026-12-22, on the redrawn core with the interstage
+at 0.45 nH and 430 fF of coupling, gave 7.92 dB of low-range gain from 22
+to 30 GHz at the ss_bcs crossing (slow transistors, fast passives) and
+85 C, against the 8 dB of gain_band_low. The band had narrowed around its
+26 GHz peak: ss_bcs fell short at 22 GHz, while slow_cold at 85 C was
+lowest at 30 GHz (8.65 dB), and the EVM pulled the tuning the other way.
+
+The linear part was simulated again at both cases for the interstage
+inductor (0.425 to 0.47 nH), its coupling capacitors (16.8 to 18.4 um),
+its shunt (33 to 37 um) and the collector choke (0.68 to 0.72 nH), and the
+EVM refitted as before. A lower inductor with a larger coupling capacitor
+widens the band at both ends. The interstage is now 0.43 nH with 18.4 um
+capacitors (510 fF). The CI run of 2026-12-22 at commit 2ed05e8 then gives
+-25.02 dB of EVM at slow_cold, the worst corner, 8.74 dB of low-range gain
+at slow_cold and 85 C (8.15 dB with the wiring resistance), and a gain
+ripple of 3.42 dB at tt. ``make crossings`` of the same commit gives
+8.09 dB at ss_bcs and 85 C. The EVM keeps only 0.02 dB of margin.

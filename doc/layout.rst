@@ -305,10 +305,10 @@ bro      3.16        2.29        refo 0.44, cn 0.20
 =======  ==========  ==========  =======================================
 
 ``signoff run signoff/core.toml`` in the CI run of 2026-12-22 at commit
-91a031c ends in SIGNOFF PASS with ``core.wiring_fF`` = 250.75 fF, the sum of
+2ed05e8 ends in SIGNOFF PASS with ``core.wiring_fF`` = 250.75 fF, the sum of
 every wiring capacitor in the extracted core, and ``core.area_um2`` =
-8913.2. The whole circuit with the extracted core gives 11.74 dBm at tt,
-10.92 dBm at slow_cold and 12.43 dBm at fast_hot at -3 dBm drive and 26 GHz
+8913.2. The whole circuit with the extracted core gives 11.73 dBm at tt,
+10.91 dBm at slow_cold and 12.42 dBm at fast_hot at -3 dBm drive and 26 GHz
 (row ``core_function``, at least 5 dBm).
 
 Wiring resistance
@@ -330,27 +330,28 @@ it on a folder of ``signoff sim``, for example:
    build/venv/bin/python layout/wiring_resistance.py \
        build/signoff/thimble.sim.sp_low/spec/sp_low/slow_cold_temp_85
 
-With the interstage at 0.45 nH and its shunt at 260 ohm, the runs of
-2026-12-22 at slow_cold and 85 C give:
+With the interstage at 0.43 nH, 510 fF of coupling and a 260 ohm shunt,
+the runs of the CI run of 2026-12-22 at commit 2ed05e8 at slow_cold and
+85 C give:
 
 ==============================  ==========  ===============  ==========
 Figure                          Drawn       With resistance  Limit
 ==============================  ==========  ===============  ==========
-gain, high range (dB)           15.08       14.44            10
-gain, low range (dB)            8.65        8.07             8
-s11, high range (dB)            -10.07      -10.09           -7
-s11, low range (dB)             -10.08      -10.12           -7
-Rollett K, high range           27.6        20.3             1
+gain, high range (dB)           15.15       14.50            10
+gain, low range (dB)            8.74        8.15             8
+s11, high range (dB)            -10.07      -10.08           -7
+s11, low range (dB)             -10.07      -10.11           -7
+Rollett K, high range           26.2        19.1             1
 output at 26 GHz (dBm)          10.26       10.02            5
-PAE at 26 GHz (%)               21.7        20.9             6
+PAE at 26 GHz (%)               21.8        20.9             6
 ==============================  ==========  ===============  ==========
 
-Every row holds with the resistance. The low range's gain loses 0.58 dB,
+Every row holds with the resistance. The low range's gain loses 0.59 dB,
 about equally to the output bases and to the emitters, and it has the least
 margin. With the interstage at its earlier 0.5 nH the same runs gave
 8.12 dB drawn and 7.59 dB with resistance, which is why the interstage was
 retuned (the design failures note, "Low-range gain with the wiring
-resistance" and "EVM after the redraw").
+resistance", "EVM after the redraw" and "Low-range gain at a crossing").
 
 Heat
 ----
@@ -413,7 +414,7 @@ The redraw costs base capacitance. Bringing bop and bon to the side edges
 with equal resistance takes about 100 um of TopMetal1 a net, and the base
 nets carry 36 fF against 11.2 fF on the earlier core, dp and dn 9.4 fF
 against 3.9 fF. The interstage was retuned for it, and ``gain_band_low`` at
-slow_cold and 85 C keeps 0.65 dB of margin, 0.07 dB with the wiring
+slow_cold and 85 C keeps 0.74 dB of margin, 0.15 dB with the wiring
 resistance.
 
 Within a side, the unit on the upper track sees about 1 ohm more than the

@@ -158,7 +158,7 @@ def patch_cells(text, table):
 
 def rerun(run_dir, table, keep):
     """Run a copy of a sign-off run folder with the wiring resistance added."""
-    scratch = Path(tempfile.mkdtemp(prefix="wiring_", dir=keep))
+    scratch = Path(tempfile.mkdtemp(prefix="wiring_", dir=keep.resolve()))
     for item in ("run.sp", "cells.spice"):
         shutil.copy(run_dir / item, scratch / item)
     cells = scratch / "cells.spice"

@@ -48,7 +48,7 @@ Every binding row of the specification is met at every corner (tt,
 slow_cold, fast_hot), at every temperature a row names and at every mismatch
 sample, with the core drawn and extracted. The figures below are the worst
 of each row from `bash .ci/run` in a clean clone with an empty `HOME` on
-2026-12-22, at commit 91a031c, whose two sign-off runs both end in SIGNOFF
+2026-12-22, at commit 2ed05e8, whose two sign-off runs both end in SIGNOFF
 PASS. The datasheet, doc/datasheet.rst, lists every row and figure with its
 corner and source, and its tables and plots are generated from that run by
 `make datasheet`.
@@ -58,32 +58,32 @@ corner and source, and its tables and plots are generated from that run by
 | Small-signal gain, 22 to 30 GHz, high range | at least 10 dB | 15.1 dB | extracted core |
 | Output power at -3 dBm drive, 22, 26 and 30 GHz | at least 5 dBm | 10.2 dBm (30 GHz) | extracted core |
 | PAE at -3 dBm drive, 26 GHz | at least 6 % | 21.0 % | extracted core |
-| Input return loss, 22 to 30 GHz, both ranges | at most -7 dB | -9.79 dB | extracted core |
-| Rollett K and \|delta\|, 1 to 60 GHz, both ranges | above 1, below 1 | 27.6, 0.649 | extracted core |
+| Input return loss, 22 to 30 GHz, both ranges | at most -7 dB | -9.78 dB | extracted core |
+| Rollett K and \|delta\|, 1 to 60 GHz, both ranges | above 1, below 1 | 26.2, 0.649 | extracted core |
 | Low-range supply current share | at most 40 % | 37.0 % | extracted core |
-| Low-range gain and OP1dB at 26 GHz | at least 8 dB, -4 dBm | 12.3 dB, 7.20 dBm | extracted core |
-| Supply power at tt | at most 75 mW | 58.5 mW | extracted core |
-| Model OP1dB against the transistors | at most 0.5 dB | 0.06 dB | model |
-| 64-QAM 4 GBd EVM at 4 dB below OP1dB (stretch) | at most -25 dB | -25.1 dB | model |
+| Low-range gain and OP1dB at 26 GHz | at least 8 dB, -4 dBm | 12.4 dB, 7.28 dBm | extracted core |
+| Supply power at tt | at most 75 mW | 58.3 mW | extracted core |
+| Model OP1dB against the transistors | at most 0.5 dB | 0.08 dB | model |
+| 64-QAM 4 GBd EVM at 4 dB below OP1dB (stretch) | at most -25 dB | -25.02 dB | model |
 | Output power at -3 dBm, 26 GHz (stretch) | at least 7 dBm | 10.9 dBm | extracted core |
 
 The project's own rows are met too. Those that bound the worst cases are:
 
 | Row of the project's own | Limit | Worst | Where |
 |---|---|---|---|
-| Output power at -3 dBm drive, slow process at 85 C, 22, 26 and 30 GHz | at least 5 dBm | 8.15 dBm | 30 GHz |
-| PAE at -3 dBm drive, slow process at 85 C, 26 GHz | at least 6 % | 21.7 % | 26 GHz |
-| Peak Vcb of every HBT, -3 and +3 dBm, 22, 26 and 30 GHz | at most 3.8 V | 2.36 V | cascode, +3 dBm, 22 GHz, fast_hot |
-| Resistor DC current against its rating, idle and +3 dBm | at most 100 % | 93.4 % | driver emitter rsil, 22 GHz, fast_hot |
-| Low-range gain, 22 to 30 GHz | at least 8 dB | 8.65 dB | slow_cold, 85 C |
-| Phase margin of the vcas loop, idle and loaded | at least 45 degrees | 92.4 degrees | fast_hot |
+| Output power at -3 dBm drive, slow process at 85 C, 22, 26 and 30 GHz | at least 5 dBm | 8.17 dBm | 30 GHz |
+| PAE at -3 dBm drive, slow process at 85 C, 26 GHz | at least 6 % | 21.8 % | 26 GHz |
+| Peak Vcb of every HBT, -3 and +3 dBm, 22, 26 and 30 GHz | at most 3.8 V | 2.37 V | cascode, +3 dBm, 22 GHz, fast_hot |
+| Resistor DC current against its rating, idle and +3 dBm | at most 100 % | 93.3 % | driver emitter rsil, 22 GHz, fast_hot |
+| Low-range gain, 22 to 30 GHz | at least 8 dB | 8.74 dB | slow_cold, 85 C |
+| Phase margin of the vcas loop, idle and loaded | at least 45 degrees | 92.5 degrees | fast_hot |
 
 "Extracted core" means the drawn core extracted by Magic (capacitance
 only) with the other four blocks as schematics, and "model" the Wiener
 model of doc/model.rst, fitted at each corner from the same run. The drawn
 core's wiring resistance, which the extraction leaves out, is added in a
 rerun of its own at slow_cold and 85 C (doc/layout.rst), where the low
-range's gain keeps 8.07 dB. One design target of the project's own stays
+range's gain keeps 8.15 dB. One design target of the project's own stays
 missed and printed: the gain ripple from 22 to 30 GHz at tt is 3.4 dB
 against 3 dB, after three recorded attempts (doc/failures.rst). The SOA
 limits are the minimums of the SG13G2 Process Specification, section 3.1,
