@@ -283,17 +283,21 @@ Netlist the cell from the repository root:
        --tcl 'set top_is_subckt 1; set undo_type memory' \
        -o build/xschem xschem/bias.sch
 
-Run ngspice in a folder that contains this ``.spiceinit``:
+Run ngspice in a folder that contains a ``.spiceinit`` written by the shell,
+because ngspice expands no environment variables in it:
 
-.. code-block:: text
+.. code-block:: sh
 
+   models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice
+   cat > .spiceinit <<EOF
    set num_threads=1
    set ng_nomodcheck
    set norefvalue
-   osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
-   osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
-   osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
-   setcs sourcepath = ( $sourcepath /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models )
+   osdi $models/osdi/psp103.osdi
+   osdi $models/osdi/r3_cmc.osdi
+   osdi $models/osdi/mosvar.osdi
+   setcs sourcepath = ( \$sourcepath $models/models )
+   EOF
 
 The deck resolves ``../build/xschem/bias.spice`` from its own folder, so you
 can run the tt corner from ``build/bias`` with
