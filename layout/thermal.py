@@ -20,12 +20,10 @@ import sys
 import tempfile
 from pathlib import Path
 
-import os
-
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from thimble.netlist import kit_devices  # noqa: E402
+from thimble.netlist import kit_devices, write_spiceinit  # noqa: E402
 
 EMITTER = (33, 0)
 SILICON_K_300 = 148.0     # W/(m K) at 300 K
@@ -89,12 +87,7 @@ def operating_point(run_dir, devices, dtemp):
         (Path(scratch) / "run.sp").write_text(text)
         for extra in run_dir.glob("*.spice"):
             (Path(scratch) / extra.name).write_text(extra.read_text())
-
-        # load the kit's compiled resistor models, one thread a run
-        kit = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi")
-        init = ["set num_threads=1", "set ng_nomodcheck"]
-        init += [f"osdi {path}" for path in sorted(kit.glob("*.osdi"))]
-        (Path(scratch) / ".spiceinit").write_text("\n".join(init) + "\n")
+        write_spiceinit(scratch)
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=scratch,
                                 capture_output=True, text=True, timeout=600)
     if result.returncode != 0:

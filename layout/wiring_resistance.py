@@ -18,6 +18,9 @@ import sys
 import tempfile
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from thimble.netlist import write_spiceinit  # noqa: E402
+
 # sheet resistance in ohm/sq and cut resistance in ohm, typical corner, as the
 # kit's Magic extraction rules give them
 SHEET = {"m1": 0.110, "m2": 0.088, "m3": 0.088, "m4": 0.088, "m5": 0.088,
@@ -164,11 +167,7 @@ def rerun(run_dir, table, keep):
     cells = scratch / "cells.spice"
     cells.write_text(patch_cells(cells.read_text(), table))
 
-    # load the kit's compiled models, one thread a run
-    kit = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi")
-    init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    init += [f"osdi {path}" for path in sorted(kit.glob("*.osdi"))]
-    (scratch / ".spiceinit").write_text("\n".join(init) + "\n")
+    write_spiceinit(scratch)
 
     run_sp = (scratch / "run.sp").read_text().replace(str(run_dir.resolve()), str(scratch))
     (scratch / "run.sp").write_text(run_sp)

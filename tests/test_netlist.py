@@ -3,7 +3,7 @@
 import pytest
 
 from thimble import MeasurementError
-from thimble.netlist import kit_devices, spice_number
+from thimble.netlist import kit_devices, spice_number, write_spiceinit
 
 CASE = "tests/cases/netlist/run.sp"
 
@@ -80,3 +80,16 @@ def test_missing_absolute_include_fails(tmp_path):
     run.write_text(f".include {tmp_path / 'gone.spice'}\nxdut n1 top\n")
     with pytest.raises(MeasurementError, match="cannot read"):
         kit_devices(run)
+
+
+def test_spiceinit_loads_every_kit_model(tmp_path, monkeypatch):
+    kit = tmp_path / "kit" / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    kit.mkdir(parents=True)
+    for name in ("b.osdi", "a.osdi"):
+        (kit / name).write_text("")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    write_spiceinit(tmp_path)
+    lines = (tmp_path / ".spiceinit").read_text().splitlines()
+    assert "set num_threads=1" in lines
+    assert [line for line in lines if line.startswith("osdi")] == [
+        f"osdi {kit / 'a.osdi'}", f"osdi {kit / 'b.osdi'}"]

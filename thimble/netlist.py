@@ -150,3 +150,11 @@ def kit_devices(path, under="xdut"):
         raise MeasurementError(f"{path} has no top-level instance {under}")
     expand(chosen, "", {"0": "0"})
     return devices
+
+
+def write_spiceinit(folder):
+    """Write a .spiceinit that loads the kit's compiled models, one thread a run."""
+    kit = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {path}" for path in sorted(kit.glob("*.osdi"))]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
