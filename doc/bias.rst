@@ -139,17 +139,19 @@ which is saturation and is left out. Run it after
    build/venv/bin/python -m thimble.avalanche --freq 22e9 --end 27e-9 \
        --run-dir build/signoff/thimble.sim.soa_overdrive_22g/spec/soa_overdrive_22g/fast_hot
 
-It takes about 4 s. On 2026-12-22 it gave:
+It takes about 4 s. The loaded case's 0.6 mS was set from its run on the
+earlier core, and its run on the soa_overdrive_22g folder of the CI run of
+2026-12-22 at commit 2ed05e8, on the redrawn core, gives less:
 
-==========================================================  ===========
-Figure (soa_overdrive_22g, fast_hot)                        Value
-==========================================================  ===========
-peak Vcb of the worst cascode (``xq10``)                    2.400 V
-its collector current at that instant                       0.542 mA
-its dIb/dVcb at that instant                                -0.122 mS
-four cascodes' summed dIb/dVcb, most negative instant       -0.574 mS
-four cascodes' summed dIb/dVcb, cycle average               -0.096 mS
-==========================================================  ===========
+==========================================================  ===========  ===========
+Figure (soa_overdrive_22g, fast_hot)                        Earlier      Redrawn
+==========================================================  ===========  ===========
+peak Vcb of the worst cascode (``xq10``)                    2.400 V      2.373 V
+its collector current at that instant                       0.542 mA     0.488 mA
+its dIb/dVcb at that instant                                -0.122 mS    -0.107 mS
+four cascodes' summed dIb/dVcb, most negative instant       -0.574 mS    -0.532 mS
+four cascodes' summed dIb/dVcb, cycle average               -0.096 mS    -0.087 mS
+==========================================================  ===========  ===========
 
 The most negative instant falls near 2.07 V of Vcb and 1.8 mA in each
 device, not at the peak Vcb, where the collector current is smallest. The

@@ -12,14 +12,14 @@ from scipy.interpolate import RegularGridInterpolator
 
 from thimble import MeasurementError
 from thimble.raw import read_raw
-from thimble.soa import kit_current
+from thimble.soa import THIMBLE_CASCODES, THIMBLE_HBTS, kit_current
 from thimble.tone import window
 
 PROG = "thimble.avalanche"
 
-# the core's cascodes, their collectors and Nx
-CASCODES = (("xdut.xcore.xq8", "xdut.cp"), ("xdut.xcore.xq9", "xdut.cp"),
-            ("xdut.xcore.xq10", "xdut.cn"), ("xdut.xcore.xq11", "xdut.cn"))
+# the core's cascodes with their collectors, and their Nx
+CASCODES = tuple((h.instance, h.collector) for h in THIMBLE_HBTS
+                 if h.instance in THIMBLE_CASCODES)
 BASE = "xdut.vcas"
 UNITS = 8
 
