@@ -12,8 +12,9 @@ iinject 0 xdut.vcas dc 0 ac 0
 
 * Load the cascode bases with their avalanche conductance under +3 dBm drive,
 * 0.6 mS from vcas to ground about the idle vcas (set in the control block).
-* The four cascodes' summed dIb/dVcb reaches -0.574 mS at its most negative
-* instant in soa_overdrive_22g at fast_hot (python -m thimble.avalanche). The
+* The four cascodes' summed dIb/dVcb reached -0.574 mS at its most negative
+* instant in soa_overdrive_22g at fast_hot on the first drawn core, and
+* -0.532 mS on the redrawn one (python -m thimble.avalanche). The
 * emitters are fed by the output stage and the collectors are held at vdd by
 * their chokes, so a rise of vcas lowers Vcb and the bases then draw more
 * current from vcas: seen from vcas the element is positive. A negative
