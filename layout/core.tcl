@@ -204,30 +204,38 @@ proc resistor {name type cx cy params} {
     select clear
 }
 
-# driver emitter resistors below their devices, each end with two rows of
-# contacts, because one row holds less than the driver's average current;
-# rtop and rbottom are the centres of the upper and lower contact rows
-set rlength 20
-set rtop -4.49
+# Driver emitter resistors, in identical rsil strips: four for each driver
+# and one for the reference, which keeps the 1:4 ratio by construction. Each
+# end has two rows of contacts (end_contact_size 0.5), and four strips give a
+# driver 64 contacts an end for its mean current at 0.11 mA a contact.
+# rtop and rbottom are the centres of the upper and lower contact rows.
+set rlength 62.7
+set rwidth 3
+set rpitch 4.0
+set rtop -6.5
 set rdrv [expr {$rtop - $rlength / 2.0 - 0.37}]
 set rbottom [expr {$rdrv - $rlength / 2.0 - 0.37}]
-set rx [expr {$c1 - 1.025}]
 set rends {end_contact_size 0.5 res_to_endcont 0.37 vias 0}
-resistor R1 rsil [expr {-$rx}] $rdrv [list w 4 l $rlength {*}$rends]
-resistor R2 rsil $rx $rdrv [list w 4 l $rlength {*}$rends]
-resistor R3 rsil 0 $rdrv [list w 1 l $rlength {*}$rends]
+set strips {R3 0}
+foreach k {1 2 3 4} left {R1 R5 R6 R7} right {R2 R8 R9 R10} {
+    lappend strips $left [expr {-$k * $rpitch}] $right [expr {$k * $rpitch}]
+}
+foreach {name cx} $strips {
+    resistor $name rsil $cx $rdrv [list w $rwidth l $rlength {*}$rends]
+}
 
 # two rows of Via1 over each end's contacts
-foreach {cx w} [list [expr {-$rx}] 4 0 1 $rx 4] {
+foreach {name cx} $strips {
     foreach cy [list $rtop $rbottom] {
-        via via1 [expr {$cx - $w / 2.0 + 0.1}] [expr {$cy - 0.305}] [expr {$cx + $w / 2.0 - 0.1}] [expr {$cy + 0.305}]
+        via via1 [expr {$cx - $rwidth / 2.0 + 0.1}] [expr {$cy - 0.305}] [expr {$cx + $rwidth / 2.0 - 0.1}] [expr {$cy + 0.305}]
     }
 }
 
-# Output reference's base resistor in the cascode row's centre slot. It sits
-# 0.1 um above the slot's centre so that Magic's extraction numbers the
-# resistors as the benches save them (x0 R1, x1 R4, x2 R2, x3 R3). The order
-# follows the geometry in no simple way, so check it after any change.
+# the groups' centres and half widths
+set rx 10.0
+set rgroup [expr {1.5 * $rpitch + $rwidth / 2.0}]
+
+# output reference's base resistor in the cascode row's centre slot
 set r4 [expr {$ce + 9.3}]
 resistor R4 rppd 0 $r4 {w 0.5 l 8.7}
 
@@ -236,7 +244,7 @@ resistor R4 rppd 0 $r4 {w 0.5 l 8.7}
 #   every emitter plate joins
 set bus0 2.8
 set bus1 11.2
-set edge [expr {$cdummy + 6.2}]
+set edge [expr {$cdummy + 7.7}]
 foreach layer {m3 m4 m5} {
     rect $layer [expr {-$edge}] $bus0 $edge $bus1
 }
@@ -260,12 +268,12 @@ foreach name {Q4 Q6 Q12 Q7 Q5 D3 D4} {
     }
 }
 
-# outer risers: the cascode dummies, the rings' straps and the upper tie row.
-# They stop 1.5 um short of the edge, where vcas leaves.
+# outer risers: the cascode dummies, the rings' straps, the upper tie row and
+# the decoupling capacitors' top plates
 set riser0 [expr {$cdummy + 2.6}]
-set riser_top [expr {$cas + 5.2}]
+set riser1_out [expr {$cdummy + 4.7}]
 foreach side {-1 1} {
-    rect m3 [expr {$side * $riser0}] $bus1 [expr {$side * ($edge - 1.5)}] $riser_top
+    rect m3 [expr {$side * $riser0}] $bus1 [expr {$side * $riser1_out}] [expr {$cas + 5.2}]
 }
 foreach name {D5 D6} {
     lassign [local $name -0.925 -0.9 2.0 0.9] x0 y0 x1 y1
@@ -280,7 +288,7 @@ rect m3 [expr {-$riser1 - 6.2}] $return0 [expr {$riser1 + 6.2}] [expr {$rbottom 
 foreach side {-1 1} {
     rect m3 [expr {$side * $riser1}] $return0 [expr {$side * ($riser1 + 6.2)}] $bus0
 }
-set landing {R1 3.0 R3 0.6 R2 3.0}
+set landing [list R1 $rgroup R3 [expr {$rwidth / 2.0}] R2 $rgroup]
 foreach {name half} $landing {
     set cx [expr {$name eq "R1" ? -$rx : ($name eq "R2" ? $rx : 0)}]
     rect m2 [expr {$cx - $half}] [expr {$rbottom - 1.3}] [expr {$cx + $half}] [expr {$rbottom + 0.37}]
@@ -290,6 +298,16 @@ foreach name {D1 D2} {
     lassign [local $name -0.925 -0.9 2.0 0.9] x0 y0 x1 y1
     rect m3 $x0 $y0 [expr {$x0 < 0 ? -$riser1 : $riser1}] $y1
 }
+
+# substrate ties on three sides of the resistors, into the return line, so
+# that the strips' body terminal is the substrate they sit on
+set tie_x [expr {$rx + $rgroup + 2.5}]
+set tie_low [expr {$rbottom - 2.2}]
+tie_row [expr {-$tie_x - 0.6}] $tie_low [expr {$tie_x + 0.6}] [expr {$tie_low + 0.6}]
+foreach side {-1 1} {
+    tie_row [expr {$side * $tie_x}] $tie_low [expr {$side * ($tie_x + 0.6)}] [expr {$rtop + 0.5}]
+}
+stack 1 3 [expr {-$tie_x + 0.1}] [expr {$tie_low + 0.11}] [expr {$tie_x - 0.1}] [expr {$tie_low + 0.49}]
 
 # Driver
 # emitters to their resistors on Metal3; the Metal2 landing above each
@@ -319,13 +337,17 @@ foreach {name net side} {Q1 dp -1 Q2 dn 1} {
     pin $net m6 [expr {$side * $edge}] -1.2 [expr {$side * ($edge - 1)}] 0.44
 }
 
-# bases from the bottom edge, with Via1 along the whole bar
+# bases with Via1 along the whole bar, out to the side edges on a Metal2
+# channel between the driver row and the resistors
 set bottom [expr {$return0 - 0.6}]
-foreach {name net} {Q1 bdp Q2 bdn} {
+set channel0 -4.5
+set channel1 -3.5
+foreach {name net side} {Q1 bdp -1 Q2 bdn 1} {
     base_plate $name 0 0
-    drect $name m2 -0.9 [expr {$bottom}] 0.1 -1.04
+    drect $name m2 -0.9 $channel0 0.1 -1.04
     lassign [local $name -0.9 0 0.1 0] x0 y0 x1 y1
-    pin $net m2 $x0 $bottom $x1 [expr {$bottom + 0.5}]
+    rect m2 [expr {$side * $edge}] $channel0 [expr {$side > 0 ? $x0 : $x1}] $channel1
+    pin $net m2 [expr {$side * $edge}] $channel0 [expr {$side * ($edge - 1)}] $channel1
 }
 
 # reference diode: collector and base joined on Metal1, and out to the bottom
@@ -355,87 +377,170 @@ foreach {name net} {Q4 mp Q5 mp2 Q6 mn Q7 mn2} {
 }
 
 # Bases of the output units
-#   Each bar has Via1 along its whole length into a Metal2 strip, and a 1 um
-#   Metal2 drop at each end of the unit runs down to one of two TopMetal1
-#   tracks below the row. bop leaves at the left edge on the lower track and
-#   bon at the right edge, also on the lower track. The nets change tracks at
-#   the axis (bop on a TopMetal1 jog, bon over it on a TopMetal2 bridge), so
-#   each side has one unit on a long drop and one on a short drop, and the
-#   two nets are mirror images but for the crossing: the same resistance and
-#   capacitance on both sides.
-set track_width 1.64
+#   Each bar has Via1 over 3 um at each end into a short Metal2 strip, and a
+#   0.6 um Metal2 drop at each end of the unit runs down to one of two
+#   TopMetal2 tracks below the row, landing on a pad with 16 cuts of Via2 to
+#   Via4, TopVia1 and one TopVia2. Metal2 only at the bar's ends and tracks
+#   on TopMetal2 keep the base nets away from the emitter plates. bop leaves
+#   at the left edge and bon at the right edge, both on the lower track. At
+#   the axis bop jogs up on TopMetal2 and bon crosses under it on a TopMetal1
+#   bridge between the pads of its inner units. bop passes one TopMetal1 hop
+#   on its upper track, so both nets see two TopVia2 between port and upper
+#   unit. Each side has one unit on the lower track with long drops (Q4, Q7)
+#   and one on the upper track with short drops (Q5, Q6).
+set track_width 2.0
 set lower0 [expr {$bus1 + 3.76}]
 set lower1 [expr {$lower0 + $track_width}]
 set upper0 [expr {$lower1 + 6.0}]
 set upper1 [expr {$upper0 + $track_width}]
 set drop_top [expr {$ce - 1.44}]
-set drop 1.0
+set drop 0.6
+set pad 2.0
+set end_vias 3.0
 foreach {name t0 t1} [list Q4 $lower0 $lower1 Q5 $upper0 $upper1 Q6 $upper0 $upper1 Q7 $lower0 $lower1] {
     lassign [span $name] e0 e1
-    base_plate $name 0 0 -1.24
-    drect $name m2 [expr {$e0 - 0.375 - $drop}] -1.44 $e0 -1.04
-    drect $name m2 $e1 -1.44 [expr {$e1 + 0.375 + $drop}] -1.04
-    foreach {lx0 lx1 pad0 pad1} [list [expr {$e0 - 0.375 - $drop}] [expr {$e0 - 0.375}] [expr {$e0 - 1.375 - $drop}] [expr {$e0 - 0.375}] \
-                                      [expr {$e1 + 0.375}] [expr {$e1 + 0.375 + $drop}] [expr {$e1 + 0.375}] [expr {$e1 + 1.375 + $drop}]] {
+
+    # Via1 groups at the bar's ends, joined outward to the drops
+    foreach {lx0 lx1} [list $e0 [expr {$e0 + $end_vias}] [expr {$e1 - $end_vias}] $e1] {
+        drect $name m2 $lx0 -1.24 $lx1 -1.04
+        lappend ::vias [list via1 {*}[local $name [expr {$lx0 + 0.025}] -1.24 [expr {$lx1 - 0.025}] -1.04]]
+    }
+    drect $name m2 [expr {$e0 - 0.375 - $drop}] -1.44 [expr {$e0 + $end_vias}] -1.04
+    drect $name m2 [expr {$e1 - $end_vias}] -1.44 [expr {$e1 + 0.375 + $drop}] -1.04
+
+    foreach {lx0 lx1 pad0 pad1} [list [expr {$e0 - 0.375 - $drop}] [expr {$e0 - 0.375}] [expr {$e0 - 0.375 - $pad}] [expr {$e0 - 0.375}] \
+                                      [expr {$e1 + 0.375}] [expr {$e1 + 0.375 + $drop}] [expr {$e1 + 0.375}] [expr {$e1 + 0.375 + $pad}]] {
         lassign [local $name $lx0 0 $lx1 0] x0 y0 x1
         rect m2 $x0 $t0 $x1 $drop_top
 
-        # the via pad at the track is widened away from the unit, for two TopVia1
+        # the pad's stack up to the track
         lassign [local $name $pad0 0 $pad1 0] x0 y0 x1
         rect m2 $x0 $t0 $x1 $t1
         via via2 [expr {$x0 + 0.06}] [expr {$t0 + 0.06}] [expr {$x1 - 0.06}] [expr {$t1 - 0.06}]
         stack 3 5 [expr {$x0 + 0.06}] [expr {$t0 + 0.06}] [expr {$x1 - 0.06}] [expr {$t1 - 0.06}]
         via via5 [expr {$x0 + 0.06}] [expr {$t0 + 0.35}] [expr {$x1 - 0.06}] [expr {$t1 - 0.35}]
+        via via6 [expr {$x0 + 0.05}] [expr {$t0 + 0.05}] [expr {$x1 - 0.05}] [expr {$t1 - 0.05}]
     }
 }
-lassign [local Q5 [expr {-0.925 - 0.375 - $drop}] 0 0 0] x0 y0 track_end
-rect m6 [expr {-$edge}] $lower0 1.0 $lower1
-rect m6 -1.0 $lower0 1.0 $upper1
-rect m6 -1.0 $upper0 9.96 $upper1
-rect m6 11.6 $upper0 $track_end $upper1
-rect m6 [expr {-$track_end}] $upper0 -2.64 $upper1
-rect m6 2.64 $lower0 $edge $lower1
 set middle [expr {($lower1 + $upper0) / 2.0}]
 set upper [expr {($upper0 + $upper1) / 2.0}]
 set lower [expr {($lower0 + $lower1) / 2.0}]
-rect m6 -5.4 [expr {$upper - 1.4}] -2.64 [expr {$upper + 1.4}]
-rect m6 2.64 [expr {$lower - 1.4}] 5.4 [expr {$lower + 1.4}]
-rect m7 -5.45 [expr {$middle - 1.0}] -2.6 [expr {$upper + 1.45}]
-rect m7 -5.45 [expr {$middle - 1.0}] 5.45 [expr {$middle + 1.0}]
-rect m7 2.6 [expr {$lower - 1.45}] 5.45 [expr {$middle + 1.0}]
-via via6 -4.95 [expr {$upper - 0.95}] -3.05 [expr {$upper + 0.95}]
-via via6 3.05 [expr {$lower - 0.95}] 4.95 [expr {$lower + 0.95}]
 
-# bop hops over TopMetal2 on its upper track, so that its path to Q5 has the
-# same two TopVia2 in series as bon's bridge puts in its path to Q6
-rect m6 7.2 [expr {$upper - 1.4}] 9.96 [expr {$upper + 1.4}]
-rect m6 11.6 [expr {$upper - 1.4}] 14.36 [expr {$upper + 1.4}]
-rect m7 7.15 [expr {$upper - 1.45}] 14.41 [expr {$upper + 1.45}]
-via via6 7.65 [expr {$upper - 0.95}] 9.55 [expr {$upper + 0.95}]
-via via6 12.05 [expr {$upper - 0.95}] 13.95 [expr {$upper + 0.95}]
-pin bop m6 [expr {-$edge}] $lower0 [expr {-$edge + 1}] $lower1
-pin bon m6 [expr {$edge - 1}] $lower0 $edge $lower1
+# pads of the inner units, at the ends of bon's bridge
+lassign [local Q6 [expr {13.875 + 0.375}] 0 [expr {13.875 + 0.375 + $pad}] 0] bon_left0 y0 bon_left1
+lassign [local Q7 [expr {13.875 + 0.375}] 0 [expr {13.875 + 0.375 + $pad}] 0] bon_right0 y0 bon_right1
+lassign [local Q5 [expr {-0.925 - 0.375 - $pad}] 0 0 0] x0 y0 track_end
+
+# bop: lower track from the left edge, jog at the axis, upper track to Q5
+rect m7 [expr {-$edge}] $lower0 1.0 $lower1
+rect m7 -1.0 $lower0 1.0 $upper1
+rect m7 -1.0 $upper0 9.3 $upper1
+rect m7 19.7 $upper0 $track_end $upper1
+
+# bon: lower track from the right edge, bridge under the jog, upper track to Q6
+rect m7 $bon_right0 $lower0 $edge $lower1
+rect m7 [expr {-$track_end}] $upper0 $bon_left1 $upper1
+rect m6 $bon_right0 [expr {$lower0 - 0.4}] $bon_right1 [expr {$middle + 1.0}]
+rect m6 $bon_left0 [expr {$middle - 1.0}] $bon_right1 [expr {$middle + 1.0}]
+rect m6 $bon_left0 [expr {$middle - 1.0}] $bon_left1 [expr {$upper1 + 0.4}]
+
+# bop's TopMetal1 hop on its upper track, as long as bon's bridge
+rect m6 6.9 [expr {$upper - 1.4}] 22.1 [expr {$upper + 1.4}]
+via via6 7.4 [expr {$upper - 0.95}] 9.3 [expr {$upper + 0.95}]
+via via6 19.7 [expr {$upper - 0.95}] 21.6 [expr {$upper + 0.95}]
+pin bop m7 [expr {-$edge}] $lower0 [expr {-$edge + 1}] $lower1
+pin bon m7 [expr {$edge - 1}] $lower0 $edge $lower1
 nofill [expr {-$edge}] [expr {$lower0 - 0.5}] $edge [expr {$ce + 3.0}]
 
-# Cascode bases
-#   Via1 over 2 um at each end of the bar, each group dropping on Metal2 to
-#   the vcas line, which is labelled at both side edges. Vias along the whole
-#   bar would put a Metal2 strip under the collector strap above, which added
-#   3 fF between vcas and each middle node.
-set vcas0 [expr {$ce + 3.75}]
-set vcas1 [expr {$ce + 4.05}]
+# Cascode bases and their decoupling
+#   Via1 over 4 um at each end of the bar, into a Metal2 strip that runs out
+#   past the unit to a pad with Via2 and Via3 up to a Metal4 line between the
+#   rows. The line is split at the axis, where the output reference's base
+#   rises on Metal4, and the halves are joined by a Metal2 link. At each end
+#   the line rises on Metal4 to a cap_cmim above the cascode row, whose top
+#   plate is grounded on the outer riser, and meets a 20 ohm rsil to the vcas
+#   port at the side edge. The pads between two units are shared.
+set vline0 [expr {$ce + 1.2}]
+set vline1 [expr {$cas - 0.4}]
+set vpad0 [expr {$cas - 2.4}]
 foreach name {Q8 Q10 Q11 Q9} {
-    foreach {lx0 lx1} {-0.925 1.075 11.875 13.875} {
+    lassign [span $name] e0 e1
+    foreach {lx0 lx1} [list $e0 [expr {$e0 + 4.0}] [expr {$e1 - 4.0}] $e1] {
         drect $name m2 $lx0 -1.24 $lx1 -1.04
         lappend ::vias [list via1 {*}[local $name [expr {$lx0 + 0.025}] -1.24 [expr {$lx1 - 0.025}] -1.04]]
     }
-    foreach lx {-0.925 13.475} {
-        drect $name m2 $lx [expr {$vcas0 - $cas}] [expr {$lx + 0.4}] -1.04
+    drect $name m2 [expr {$e0 - 2.6}] -1.24 $e0 -1.04
+    drect $name m2 $e1 -1.24 [expr {$e1 + 2.6}] -1.04
+    foreach {lx0 lx1} [list [expr {$e0 - 2.6}] [expr {$e0 - 0.5}] [expr {$e1 + 0.5}] [expr {$e1 + 2.6}]] {
+        lassign [local $name $lx0 [expr {$vpad0 - $cas}] $lx1 -1.04] x0 y0 x1 y1
+        rect m2 $x0 $y0 $x1 $y1
+        stack 2 4 [expr {$x0 + 0.06}] [expr {$y0 + 0.06}] [expr {$x1 - 0.06}] [expr {$y1 - 0.06}]
     }
 }
-rect m2 [expr {-$edge}] $vcas0 $edge $vcas1
-pin vcas m2 [expr {-$edge}] $vcas0 [expr {-$edge + 1}] $vcas1
-pin vcas m2 [expr {$edge - 1}] $vcas0 $edge $vcas1
+set vline_out [expr {$cdummy + 2.2}]
+foreach side {-1 1} {
+    rect m4 [expr {$side * 3.0}] $vline0 [expr {$side * $vline_out}] $vline1
+}
+set link0 [expr {$ce + 2.6}]
+rect m2 -4.0 $link0 4.0 [expr {$link0 + 0.6}]
+foreach side {-1 1} {
+    via via2 [expr {$side * 3.2}] [expr {$link0 + 0.06}] [expr {$side * 3.9}] [expr {$link0 + 0.54}]
+    via via3 [expr {$side * 3.2}] [expr {$link0 + 0.06}] [expr {$side * 3.9}] [expr {$link0 + 0.54}]
+}
+
+# decoupling capacitors above the cascode row, bottom plate on vcas_line
+set cap_y [expr {$cas + 16.6}]
+set cap_x 23.5
+set cap_half_x 15.6
+set cap_half_y 9.6
+foreach {name side} {C1 -1 C2 1} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::cap_cmim $name w 30 l 18 guard 0
+    select cell $name
+    lassign [box values] x0 y0 x1 y1
+    move to [expr {$side * $cap_x - ($x1 - $x0) / 2.0}] [expr {$cap_y - ($y1 - $y0) / 2.0}]
+    select clear
+}
+set vstrap0 [expr {$cdummy - 0.8}]
+set vstrap1 [expr {$cdummy + 1.7}]
+foreach side {-1 1} {
+    # bottom plate out to the Metal4 strap that rises from the line
+    rect m5 [expr {$side * ($cap_x + $cap_half_x - 0.1)}] [expr {$cap_y - $cap_half_y}] [expr {$side * $vstrap1}] [expr {$cap_y + $cap_half_y}]
+    rect m4 [expr {$side * $vstrap0}] $vline0 [expr {$side * $vstrap1}] [expr {$cap_y + $cap_half_y}]
+    via via4 [expr {$side * ($vstrap0 + 0.1)}] [expr {$cap_y - $cap_half_y + 0.1}] [expr {$side * ($vstrap1 - 0.1)}] [expr {$cap_y + $cap_half_y - 0.1}]
+
+    # top plate out to the riser on TopMetal1, TopVia1 and a stack to Metal3
+    rect m6 [expr {$side * ($cap_x - $cap_half_x + 0.9)}] [expr {$cap_y - $cap_half_y + 0.6}] [expr {$side * $riser1_out}] [expr {$cap_y + $cap_half_y - 0.6}]
+    rect m3 [expr {$side * $riser0}] [expr {$cas + 5.2}] [expr {$side * $riser1_out}] [expr {$cap_y + $cap_half_y}]
+    via via5 [expr {$side * ($vstrap1 + 1.2)}] [expr {$cap_y - $cap_half_y + 0.6}] [expr {$side * ($riser1_out - 0.1)}] [expr {$cap_y + $cap_half_y - 0.6}]
+    stack 3 5 [expr {$side * ($vstrap1 + 1.2)}] [expr {$cap_y - $cap_half_y + 0.6}] [expr {$side * ($riser1_out - 0.1)}] [expr {$cap_y + $cap_half_y - 0.6}]
+}
+
+# damping resistors from the vcas ports at the side edges to the line
+set rdamp_x [expr {$cdummy + 5.45}]
+set rdamp_y [expr {$ce + 2.0}]
+set rdamp_top [expr {$rdamp_y + 4.45 / 2.0 + 0.37}]
+set rdamp_bottom [expr {$rdamp_y - 4.45 / 2.0 - 0.37}]
+foreach {name side} {R11 -1 R12 1} {
+    set cx [expr {$side * $rdamp_x}]
+    resistor $name rsil $cx $rdamp_y [list w 2 l 4.45 {*}$rends]
+    foreach cy [list $rdamp_top $rdamp_bottom] {
+        via via1 [expr {$cx - 0.9}] [expr {$cy - 0.305}] [expr {$cx + 0.9}] [expr {$cy + 0.305}]
+    }
+
+    # upper end into the line, lower end out to the edge
+    rect m2 [expr {$cx + $side * 1.0}] [expr {$rdamp_top - 0.4}] [expr {$side * ($vline_out - 1.4)}] [expr {$rdamp_top + 0.4}]
+    via via2 [expr {$side * ($vline_out - 1.3)}] [expr {$rdamp_top - 0.34}] [expr {$side * ($vline_out - 0.3)}] [expr {$rdamp_top + 0.34}]
+    via via3 [expr {$side * ($vline_out - 1.3)}] [expr {$rdamp_top - 0.34}] [expr {$side * ($vline_out - 0.3)}] [expr {$rdamp_top + 0.34}]
+    rect m2 [expr {$cx - $side * 1.0}] [expr {$rdamp_bottom - 0.4}] [expr {$side * $edge}] [expr {$rdamp_bottom + 0.4}]
+    pin vcas m2 [expr {$side * ($edge - 1)}] [expr {$rdamp_bottom - 0.4}] [expr {$side * $edge}] [expr {$rdamp_bottom + 0.4}]
+
+    # substrate tie beside it, into the riser
+    set tx [expr {$side * ($rdamp_x + 1.6)}]
+    tie_row $tx [expr {$rdamp_bottom - 0.6}] [expr {$tx + $side * 0.6}] [expr {$rdamp_top + 0.6}]
+    stack 1 3 [expr {$tx + $side * 0.1}] [expr {$rdamp_y - 0.8}] [expr {$tx + $side * 0.5}] [expr {$rdamp_y + 0.8}]
+    rect m3 $tx [expr {$rdamp_y - 0.9}] [expr {$side * $riser0}] [expr {$rdamp_y + 0.9}]
+}
 
 # cascode collectors: the collector bar widened on Metal1, then one small via
 # tower per emitter finger up to Metal5, with one TopVia1 each, under a
@@ -457,11 +562,11 @@ foreach name {Q8 Q10 Q11 Q9} {
 #   cp joins its outer units with a TopMetal2 bus above the row, fed by two
 #   TopVia2 at each unit's inner end. cn joins the TopMetal1 plates of its
 #   inner units across the centre, rises on TopMetal1 under the cp bus and
-#   changes to TopMetal2 just above it. Both leave at the top edge, 2.8 um
-#   wide for the peak current of two units.
+#   changes to TopMetal2 just above it. Both leave at the top edge between
+#   the decoupling capacitors, 2.8 um wide for the peak current of two units.
 set cpbus0 [expr {$cas + 4.0}]
 set cpbus1 [expr {$cpbus0 + 2.0}]
-set top [expr {$cas + 13.0}]
+set top [expr {$cap_y + $cap_half_y + 1.0}]
 set exit0 2.6
 set exit1 5.4
 
@@ -481,12 +586,19 @@ lassign [local Q11 13.875 0 13.875 0] cn_right
 rect m6 $cn_left $plate0 $cn_right [expr {$cas + 2.94}]
 rect m6 $exit0 $plate0 $exit1 [expr {$cpbus1 + 6.0}]
 via via6 3.05 [expr {$cpbus1 + 2.06}] 4.95 [expr {$cpbus1 + 5.92}]
-rect m7 $exit0 [expr {$cpbus1 + 2.0}] $exit1 $top
 pin cn m7 $exit0 [expr {$top - 2}] $exit1 $top
 
-# A TopMetal2 stub on the cn exit, along the top edge, stands in for the
-# longer cp bus, so that both collectors carry the same capacitance
-rect m7 $exit1 [expr {$top - 2}] [expr {$exit1 + 40}] $top
+# The cn exit makes a detour over C2 as long as the cp bus is longer than the
+# cn join, so that both collectors see the same path and not only the same
+# capacitance.
+set detour0 [expr {$cap_y - 4.5}]
+set detour1 [expr {$cap_y + 5.5}]
+set detour_x 16.0
+rect m7 $exit0 [expr {$cpbus1 + 2.0}] $exit1 [expr {$detour0 + 2.8}]
+rect m7 $exit0 $detour0 $detour_x [expr {$detour0 + 2.8}]
+rect m7 [expr {$detour_x - 2.8}] $detour0 $detour_x $detour1
+rect m7 $exit0 [expr {$detour1 - 2.8}] $detour_x $detour1
+rect m7 $exit0 [expr {$detour1 - 2.8}] $exit1 $top
 
 # Output reference
 # collector refo to the lower end of R4 on Metal3

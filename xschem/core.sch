@@ -121,10 +121,10 @@ C {sg13g2_pr/rsil.sym} 1100 250 0 0 {name=R12 w=2e-6 l=4.45e-6 model=rsil body=g
 C {lab_pin.sym} 1100 220 0 0 {name=l142 lab=vcas}
 C {lab_pin.sym} 1100 280 0 0 {name=l143 lab=vcas_line}
 T {10 ohm between the bias block's decoupling and the core's, one 20 ohm at each end} 1000 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1250 250 0 0 {name=C1 model=cap_cmim w=40e-6 l=13.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1250 250 0 0 {name=C1 model=cap_cmim w=30e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1250 220 0 0 {name=l144 lab=gnd}
 C {lab_pin.sym} 1250 280 0 0 {name=l145 lab=vcas_line}
-C {sg13g2_pr/cap_cmim.sym} 1350 250 0 0 {name=C2 model=cap_cmim w=40e-6 l=13.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1350 250 0 0 {name=C2 model=cap_cmim w=30e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1350 220 0 0 {name=l146 lab=gnd}
 C {lab_pin.sym} 1350 280 0 0 {name=l147 lab=vcas_line}
-T {1.63 pF beside the cascodes, 3.8 ohm at 26 GHz} 1250 300 0 0 0.2 0.2 {}
+T {1.66 pF beside the cascodes, 3.7 ohm at 26 GHz} 1250 300 0 0 0.2 0.2 {}
