@@ -377,11 +377,11 @@ foreach {name net} {Q4 mp Q5 mp2 Q6 mn Q7 mn2} {
 }
 
 # Bases of the output units
-#   Each bar has Via1 over 3 um at each end into a short Metal2 strip, and a
-#   0.6 um Metal2 drop at each end of the unit runs down to one of two
+#   Each bar is carried out on Metal1 past both ends of the unit to a pad of
+#   nine Via1, and a 0.6 um Metal2 drop from each pad runs down to one of two
 #   TopMetal2 tracks below the row, landing on a pad with 16 cuts of Via2 to
-#   Via4, TopVia1 and one TopVia2. Metal2 only at the bar's ends and tracks
-#   on TopMetal2 keep the base nets away from the emitter plates. bop leaves
+#   Via4, TopVia1 and one TopVia2. No Metal2 under the emitter plates and
+#   tracks on TopMetal2 keep the base nets away from the grounded plates. bop leaves
 #   at the left edge and bon at the right edge, both on the lower track. At
 #   the axis bop jogs up on TopMetal2 and bon crosses under it on a TopMetal1
 #   bridge between the pads of its inner units. bop passes one TopMetal1 hop
@@ -389,24 +389,23 @@ foreach {name net} {Q4 mp Q5 mp2 Q6 mn Q7 mn2} {
 #   unit. Each side has one unit on the lower track with long drops (Q4, Q7)
 #   and one on the upper track with short drops (Q5, Q6).
 set track_width 2.0
-set lower0 [expr {$bus1 + 3.76}]
+set lower0 [expr {$bus1 + 5.76}]
 set lower1 [expr {$lower0 + $track_width}]
 set upper0 [expr {$lower1 + 6.0}]
 set upper1 [expr {$upper0 + $track_width}]
 set drop_top [expr {$ce - 1.44}]
 set drop 0.6
 set pad 2.0
-set end_vias 3.0
 foreach {name t0 t1} [list Q4 $lower0 $lower1 Q5 $upper0 $upper1 Q6 $upper0 $upper1 Q7 $lower0 $lower1] {
     lassign [span $name] e0 e1
 
-    # Via1 groups at the bar's ends, joined outward to the drops
-    foreach {lx0 lx1} [list $e0 [expr {$e0 + $end_vias}] [expr {$e1 - $end_vias}] $e1] {
-        drect $name m2 $lx0 -1.24 $lx1 -1.04
-        lappend ::vias [list via1 {*}[local $name [expr {$lx0 + 0.025}] -1.24 [expr {$lx1 - 0.025}] -1.04]]
+    # the bar carried out on Metal1 past each end of the unit to a Via1 pad,
+    # which keeps Metal2 out from under the emitter plate
+    foreach {mx0 mx1 px0 px1 vx0 vx1} {-2.45 -0.975 -2.45 -1.135 -2.35 -1.25 13.925 15.4 14.085 15.4 14.2 15.3} {
+        drect $name m1 $mx0 -1.9 $mx1 -0.5
+        drect $name m2 $px0 -1.9 $px1 -0.5
+        lappend ::vias [list via1 {*}[local $name $vx0 -1.8 $vx1 -0.6]]
     }
-    drect $name m2 [expr {$e0 - 0.375 - $drop}] -1.44 [expr {$e0 + $end_vias}] -1.04
-    drect $name m2 [expr {$e1 - $end_vias}] -1.44 [expr {$e1 + 0.375 + $drop}] -1.04
 
     foreach {lx0 lx1 pad0 pad1} [list [expr {$e0 - 0.375 - $drop}] [expr {$e0 - 0.375}] [expr {$e0 - 0.375 - $pad}] [expr {$e0 - 0.375}] \
                                       [expr {$e1 + 0.375}] [expr {$e1 + 0.375 + $drop}] [expr {$e1 + 0.375}] [expr {$e1 + 0.375 + $pad}]] {
@@ -415,10 +414,10 @@ foreach {name t0 t1} [list Q4 $lower0 $lower1 Q5 $upper0 $upper1 Q6 $upper0 $upp
 
         # the pad's stack up to the track
         lassign [local $name $pad0 0 $pad1 0] x0 y0 x1
-        rect m2 $x0 $t0 $x1 $t1
-        via via2 [expr {$x0 + 0.06}] [expr {$t0 + 0.06}] [expr {$x1 - 0.06}] [expr {$t1 - 0.06}]
-        stack 3 5 [expr {$x0 + 0.06}] [expr {$t0 + 0.06}] [expr {$x1 - 0.06}] [expr {$t1 - 0.06}]
-        via via5 [expr {$x0 + 0.06}] [expr {$t0 + 0.35}] [expr {$x1 - 0.06}] [expr {$t1 - 0.35}]
+        rect m2 [expr {$x0 + 0.24}] [expr {$t0 + 0.24}] [expr {$x1 - 0.24}] [expr {$t1 - 0.24}]
+        via via2 [expr {$x0 + 0.3}] [expr {$t0 + 0.3}] [expr {$x1 - 0.3}] [expr {$t1 - 0.3}]
+        stack 3 5 [expr {$x0 + 0.3}] [expr {$t0 + 0.3}] [expr {$x1 - 0.3}] [expr {$t1 - 0.3}]
+        via via5 [expr {$x0 + 0.3}] [expr {$t0 + 0.3}] [expr {$x1 - 0.3}] [expr {$t1 - 0.3}]
         via via6 [expr {$x0 + 0.05}] [expr {$t0 + 0.05}] [expr {$x1 - 0.05}] [expr {$t1 - 0.05}]
     }
 }
@@ -435,7 +434,7 @@ lassign [local Q5 [expr {-0.925 - 0.375 - $pad}] 0 0 0] x0 y0 track_end
 rect m7 [expr {-$edge}] $lower0 1.0 $lower1
 rect m7 -1.0 $lower0 1.0 $upper1
 rect m7 -1.0 $upper0 9.3 $upper1
-rect m7 19.7 $upper0 $track_end $upper1
+rect m7 11.5 $upper0 $track_end $upper1
 
 # bon: lower track from the right edge, bridge under the jog, upper track to Q6
 rect m7 $bon_right0 $lower0 $edge $lower1
@@ -444,10 +443,10 @@ rect m6 $bon_right0 [expr {$lower0 - 0.4}] $bon_right1 [expr {$middle + 1.0}]
 rect m6 $bon_left0 [expr {$middle - 1.0}] $bon_right1 [expr {$middle + 1.0}]
 rect m6 $bon_left0 [expr {$middle - 1.0}] $bon_left1 [expr {$upper1 + 0.4}]
 
-# bop's TopMetal1 hop on its upper track, as long as bon's bridge
-rect m6 6.9 [expr {$upper - 1.4}] 22.1 [expr {$upper + 1.4}]
+# bop's TopMetal1 hop on its upper track, for the same two TopVia2 as bon's bridge
+rect m6 6.9 [expr {$upper - 1.4}] 13.9 [expr {$upper + 1.4}]
 via via6 7.4 [expr {$upper - 0.95}] 9.3 [expr {$upper + 0.95}]
-via via6 19.7 [expr {$upper - 0.95}] 21.6 [expr {$upper + 0.95}]
+via via6 11.5 [expr {$upper - 0.95}] 13.4 [expr {$upper + 0.95}]
 pin bop m7 [expr {-$edge}] $lower0 [expr {-$edge + 1}] $lower1
 pin bon m7 [expr {$edge - 1}] $lower0 $edge $lower1
 nofill [expr {-$edge}] [expr {$lower0 - 0.5}] $edge [expr {$ce + 3.0}]
@@ -489,7 +488,7 @@ foreach side {-1 1} {
 }
 
 # decoupling capacitors above the cascode row, bottom plate on vcas_line
-set cap_y [expr {$cas + 16.6}]
+set cap_y [expr {$cas + 18.0}]
 set cap_x 23.5
 set cap_half_x 15.6
 set cap_half_y 9.6
@@ -539,7 +538,7 @@ foreach {name side} {R11 -1 R12 1} {
     set tx [expr {$side * ($rdamp_x + 1.6)}]
     tie_row $tx [expr {$rdamp_bottom - 0.6}] [expr {$tx + $side * 0.6}] [expr {$rdamp_top + 0.6}]
     stack 1 3 [expr {$tx + $side * 0.1}] [expr {$rdamp_y - 0.8}] [expr {$tx + $side * 0.5}] [expr {$rdamp_y + 0.8}]
-    rect m3 $tx [expr {$rdamp_y - 0.9}] [expr {$side * $riser0}] [expr {$rdamp_y + 0.9}]
+    rect m3 [expr {$tx + $side * 0.6}] [expr {$rdamp_y - 0.9}] [expr {$side * $riser0}] [expr {$rdamp_y + 0.9}]
 }
 
 # cascode collectors: the collector bar widened on Metal1, then one small via
@@ -599,6 +598,10 @@ rect m7 $exit0 $detour0 $detour_x [expr {$detour0 + 2.8}]
 rect m7 [expr {$detour_x - 2.8}] $detour0 $detour_x $detour1
 rect m7 $exit0 [expr {$detour1 - 2.8}] $detour_x $detour1
 rect m7 $exit0 [expr {$detour1 - 2.8}] $exit1 $top
+
+# a short TopMetal2 stub trims cn's capacitance to cp's, because the cp bus
+# carries more metal than cn's join for the same path
+rect m7 $exit1 [expr {$top - 2.0}] [expr {$exit1 + 12.0}] $top
 
 # Output reference
 # collector refo to the lower end of R4 on Metal3
