@@ -27,13 +27,15 @@ MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/layout/core.gds
 
+build/layout/core_release.gds: build/layout/core.gds
+
 # Magic exits 0 after a script error, so a stale GDS is removed first
 build/layout/core.gds: layout/core.tcl layout/pcells.py layout/extblock.py layout/nofill.py
-	rm -f $@ build/layout/core.nofill
+	rm -f $@ build/layout/core.nofill build/layout/core_release.gds
 	$(KLAYOUT_PYTHON) layout/pcells.py
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl </dev/null
 	$(KLAYOUT_PYTHON) layout/extblock.py $@
-	$(KLAYOUT_PYTHON) layout/nofill.py $@
+	$(KLAYOUT_PYTHON) layout/nofill.py $@ build/layout/core_release.gds
 
 venv: $(PYTHON_VENV)/.done
 

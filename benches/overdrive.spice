@@ -13,7 +13,9 @@ rdrive_n drive_n inn 50
 * save the load, the supply, every HBT's terminals, the cascodes' base currents
 * and every resistor's body current
 * The drawn core's resistors carry the names that its extraction gives them
-* (x0 to x3), so this deck does not run on the core's schematic.
+* (x1 to x10, x12 and x13; x0 and x11 are the vcas capacitors), so this deck
+* does not run on the core's schematic. Magic renumbers them whenever the
+* drawing changes, and the resistor post step fails on a missing current.
 save v(out) v(out_ret) i(vsense) i(vsupply) v(vdd_bench)
 + v(xdut.dp) v(xdut.bdp) v(xdut.xcore.edp) v(xdut.dn) v(xdut.bdn) v(xdut.xcore.edn)
 + v(xdut.refd) v(xdut.xcore.erd) v(xdut.xcore.mp) v(xdut.xcore.mp2) v(xdut.bop)
@@ -27,8 +29,10 @@ save v(out) v(out_ret) i(vsense) i(vsupply) v(vdd_bench)
 + @q.xdut.xcore.xq8.qnpn13g2[ib] @q.xdut.xcore.xq9.qnpn13g2[ib]
 + @q.xdut.xcore.xq10.qnpn13g2[ib] @q.xdut.xcore.xq11.qnpn13g2[ib]
 + @n.xdut.xinput.xr1.nr1[ibody] @n.xdut.xinput.xr2.nr1[ibody]
-+ @n.xdut.xcore.x0.nr1[ibody] @n.xdut.xcore.x1.nr1[ibody]
-+ @n.xdut.xcore.x2.nr1[ibody] @n.xdut.xcore.x3.nr1[ibody]
++ @n.xdut.xcore.x1.nr1[ibody] @n.xdut.xcore.x2.nr1[ibody] @n.xdut.xcore.x3.nr1[ibody]
++ @n.xdut.xcore.x4.nr1[ibody] @n.xdut.xcore.x5.nr1[ibody] @n.xdut.xcore.x6.nr1[ibody]
++ @n.xdut.xcore.x7.nr1[ibody] @n.xdut.xcore.x8.nr1[ibody] @n.xdut.xcore.x9.nr1[ibody]
++ @n.xdut.xcore.x10.nr1[ibody] @n.xdut.xcore.x12.nr1[ibody] @n.xdut.xcore.x13.nr1[ibody]
 + @n.xdut.xinter.xr1.nr1[ibody] @n.xdut.xinter.xr2.nr1[ibody]
 + @n.xdut.xinter.xr3.nr1[ibody] @n.xdut.xinter.xr4.nr1[ibody]
 + @n.xdut.xoutput.xr1.nr1[ibody] @n.xdut.xoutput.xr2.nr1[ibody]
@@ -56,8 +60,10 @@ write soa.raw v(out) v(out_ret) i(vsense) i(vsupply) v(vdd_bench)
 + @q.xdut.xcore.xq8.qnpn13g2[ib] @q.xdut.xcore.xq9.qnpn13g2[ib]
 + @q.xdut.xcore.xq10.qnpn13g2[ib] @q.xdut.xcore.xq11.qnpn13g2[ib]
 + @n.xdut.xinput.xr1.nr1[ibody] @n.xdut.xinput.xr2.nr1[ibody]
-+ @n.xdut.xcore.x0.nr1[ibody] @n.xdut.xcore.x1.nr1[ibody]
-+ @n.xdut.xcore.x2.nr1[ibody] @n.xdut.xcore.x3.nr1[ibody]
++ @n.xdut.xcore.x1.nr1[ibody] @n.xdut.xcore.x2.nr1[ibody] @n.xdut.xcore.x3.nr1[ibody]
++ @n.xdut.xcore.x4.nr1[ibody] @n.xdut.xcore.x5.nr1[ibody] @n.xdut.xcore.x6.nr1[ibody]
++ @n.xdut.xcore.x7.nr1[ibody] @n.xdut.xcore.x8.nr1[ibody] @n.xdut.xcore.x9.nr1[ibody]
++ @n.xdut.xcore.x10.nr1[ibody] @n.xdut.xcore.x12.nr1[ibody] @n.xdut.xcore.x13.nr1[ibody]
 + @n.xdut.xinter.xr1.nr1[ibody] @n.xdut.xinter.xr2.nr1[ibody]
 + @n.xdut.xinter.xr3.nr1[ibody] @n.xdut.xinter.xr4.nr1[ibody]
 + @n.xdut.xoutput.xr1.nr1[ibody] @n.xdut.xoutput.xr2.nr1[ibody]
