@@ -10,16 +10,12 @@
 #       build/signoff/thimble.sim.sp_high/spec/sp_high/slow_cold_temp_85
 
 import argparse
-import os
 import re
-import shutil
-import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from thimble.netlist import write_spiceinit  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from rerun import figures, rerun_folder  # noqa: E402
 
 # sheet resistance in ohm/sq and cut resistance in ohm, typical corner, as the
 # kit's Magic extraction rules give them
@@ -161,40 +157,11 @@ def patch_cells(text, table):
 
 def rerun(run_dir, table, keep):
     """Run a copy of a sign-off run folder with the wiring resistance added."""
-    scratch = Path(tempfile.mkdtemp(prefix="wiring_", dir=keep.resolve()))
-    for item in ("run.sp", "cells.spice"):
-        shutil.copy(run_dir / item, scratch / item)
-    cells = scratch / "cells.spice"
-    cells.write_text(patch_cells(cells.read_text(), table))
+    def edit(scratch):
+        cells = scratch / "cells.spice"
+        cells.write_text(patch_cells(cells.read_text(), table))
 
-    write_spiceinit(scratch)
-
-    run_sp = (scratch / "run.sp").read_text().replace(str(run_dir.resolve()), str(scratch))
-    (scratch / "run.sp").write_text(run_sp)
-    print(f"wiring_resistance: ngspice in {scratch}", flush=True)
-    simulation = subprocess.run(["ngspice", "-b", "run.sp"], cwd=scratch,
-                                capture_output=True, text=True, timeout=3600)
-    (scratch / "run.log").write_text(simulation.stdout + simulation.stderr)
-    if simulation.returncode != 0 or re.search(r"^\s*(Error|error:)", simulation.stdout,
-                                               re.MULTILINE):
-        sys.exit(f"wiring_resistance: ngspice failed, see {scratch / 'run.log'}")
-
-    # run the bench's own post step on the new raw files
-    command = (run_dir / "post.log.cmd").read_text().strip()
-    post = subprocess.run(["bash", "-c", command], capture_output=True, text=True,
-                          env=os.environ | {"SIGNOFF_DIR": str(scratch)})
-    if post.returncode != 0:
-        sys.exit(f"wiring_resistance: the post step failed\n{post.stdout}{post.stderr}")
-    return post.stdout
-
-
-def figures(text):
-    values = {}
-    for line in text.splitlines():
-        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)", line)
-        if match:
-            values[match.group(1)] = match.group(2)
-    return values
+    return rerun_folder(run_dir, keep, "wiring_resistance", "wiring_", edit)
 
 
 def main():
