@@ -185,6 +185,13 @@ def peak(ghz, ohm):
     return f"peak {ohm[top]:.2f} ohm at {ghz[top]:.1f} GHz"
 
 
+def cell(value):
+    try:
+        return f" {float(value):11.6g}"
+    except ValueError:
+        return f" {value:>11}"
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run_dir", type=Path, help="sign-off run folder to rerun")
@@ -213,10 +220,10 @@ def main():
         if not columns[nh]:
             fail(f"the post step printed no figure at {nh:g} nH")
 
-    print(f"{'figure':24} {'run folder':>12}" + "".join(f"{f'{nh:g} nH':>12}" for nh in args.nh))
+    print(f"{'figure':24}{'run folder':>12}" + "".join(f"{f'{nh:g} nH':>12}" for nh in args.nh))
     for name in columns[args.nh[0]]:
-        row = "".join(f"{columns[nh].get(name, '-'):>12}" for nh in args.nh)
-        print(f"{name:24} {before.get(name, '-'):>12}{row}")
+        row = [before.get(name, "-")] + [columns[nh].get(name, "-") for nh in args.nh]
+        print(f"{name:24}" + "".join(cell(value) for value in row))
 
     if args.impedance:
         print_impedance(args.run_dir, args.keep, args.nh, args.impedance)
