@@ -123,6 +123,34 @@ def add_route(scratch, nanohenry):
     changed[0][0].write_text(changed[0][1])
 
 
+def has_node(texts, probe):
+    """Return whether a flattened node such as xdut.xcore.vcas_line is in the netlists."""
+    blocks, top, current, in_control = {}, [], None, False
+    for text in texts:
+        for line in text.lower().splitlines():
+            words = [w for w in line.split() if "=" not in w]
+            if not words or words[0].startswith(("*", "+")):
+                continue
+            if words[0] in (".control", ".endc"):
+                in_control = words[0] == ".control"
+            elif words[0] == ".subckt":
+                current = blocks.setdefault(words[1], (words[2:], []))
+            elif words[0].startswith(".ends"):
+                current = None
+            elif not in_control and not words[0].startswith("."):
+                (current[1] if current else top).append(words)
+
+    # walk down the instance path to the subcircuit that holds the node
+    *path, node = probe.lower().split(".")
+    ports, lines = [], top
+    for name in path:
+        instance = next((words for words in lines if words[0] == name), None)
+        if instance is None or instance[-1] not in blocks:
+            return False
+        ports, lines = blocks[instance[-1]]
+    return node in ports or any(node in words[1:] for words in lines)
+
+
 def impedance_deck(text, probe):
     """Return a run.sp that drives 1 A ac into `probe` with every other ac source off."""
     lines, in_control, depth, quiet = [], False, 0, []
@@ -142,6 +170,8 @@ def impedance_deck(text, probe):
                 depth -= 1
             elif depth == 0 and word[:1] in ("v", "i") and re.search(r"\sac\s", word):
                 quiet.append(word.split()[0])
+
+    # drive the probe alone
     lines.append(f"izprobe 0 {probe} dc 0 ac 1")
     control = [".control"] + [f"alter @{name}[acmag] = 0" for name in quiet]
     control += ["ac lin 591 1e9 60e9", f"wrdata zprobe.txt v({probe})", ".endc", ".end"]
@@ -155,6 +185,10 @@ def impedance(run_dir, keep, nanohenry, probe):
         (scratch / item).write_text((run_dir / item).read_text())
     add_route(scratch, nanohenry)
     run_sp = scratch / "run.sp"
+    if not has_node([run_sp.read_text(), (scratch / "cells.spice").read_text()], probe):
+        fail(f"the netlist has no node {probe}")
+
+    # swap the bench's analyses for an ac sweep of the probe
     run_sp.write_text(impedance_deck(run_sp.read_text(), probe))
     simulate(scratch, PROG)
 
@@ -168,6 +202,8 @@ def print_impedance(run_dir, keep, values, probe):
     print(f"{PROG}: impedance at {probe}, ohm")
     columns = {nh: impedance(run_dir, keep, nh, probe) for nh in values}
     print(f"{'GHz':>8}" + "".join(f"{f'{nh:g} nH':>12}" for nh in values))
+
+    # print |Z| at a few frequencies, then each sweep's peak
     for ghz in IMPEDANCE_GHZ:
         row = [abs(np.interp(ghz, f, z.real) + 1j * np.interp(ghz, f, z.imag))
                for f, z in columns.values()]
@@ -220,6 +256,7 @@ def main():
         if not columns[nh]:
             fail(f"the post step printed no figure at {nh:g} nH")
 
+    # print the post step's figures against the inductance
     print(f"{'figure':24}{'run folder':>12}" + "".join(f"{f'{nh:g} nH':>12}" for nh in args.nh))
     for name in columns[args.nh[0]]:
         row = [before.get(name, "-")] + [columns[nh].get(name, "-") for nh in args.nh]
