@@ -11,7 +11,9 @@
 # The bias side keeps the name vcas and the core side becomes vcas_core. A
 # probe of xdut.vcas therefore reads the bias block's node: vcas_loop injects
 # its current, hangs its avalanche load and reads its forward side there, next
-# to its break source v.xdut.xbias.vloop.
+# to its break source v.xdut.xbias.vloop. That load of the cascode bases thus
+# sits on the bias side of the route, which at 0.6 mS against a few ohms of
+# route and line resistance moves the loop by nothing that shows.
 
 import argparse
 import re
