@@ -15,7 +15,7 @@ save v(out) v(out_ret) i(vsense) i(vsupply) v(vdd_bench)
 + v(xdut.dp) v(xdut.bdp) v(xdut.xcore.edp) v(xdut.dn) v(xdut.bdn) v(xdut.xcore.edn)
 + v(xdut.refd) v(xdut.xcore.erd) v(xdut.xcore.mp) v(xdut.xcore.mp2) v(xdut.bop)
 + v(xdut.xcore.mn) v(xdut.xcore.mn2) v(xdut.bon)
-+ v(xdut.cp) v(xdut.cn) v(xdut.vcas) v(xdut.refo) v(xdut.xcore.bro) v(xdut.xbias.vbase)
++ v(xdut.cp) v(xdut.cn) v(xdut.vcas) v(xdut.xcore.vcas_line) v(xdut.refo) v(xdut.xcore.bro) v(xdut.xbias.vbase)
 + @q.xdut.xcore.xq1.qnpn13g2[ic] @q.xdut.xcore.xq2.qnpn13g2[ic] @q.xdut.xcore.xq3.qnpn13g2[ic]
 + @q.xdut.xcore.xq4.qnpn13g2[ic] @q.xdut.xcore.xq5.qnpn13g2[ic] @q.xdut.xcore.xq6.qnpn13g2[ic]
 + @q.xdut.xcore.xq7.qnpn13g2[ic] @q.xdut.xcore.xq8.qnpn13g2[ic] @q.xdut.xcore.xq9.qnpn13g2[ic]
@@ -33,7 +33,7 @@ write large.raw v(out) v(out_ret) i(vsense) i(vsupply) v(vdd_bench)
 + v(xdut.dp) v(xdut.bdp) v(xdut.xcore.edp) v(xdut.dn) v(xdut.bdn) v(xdut.xcore.edn)
 + v(xdut.refd) v(xdut.xcore.erd) v(xdut.xcore.mp) v(xdut.xcore.mp2) v(xdut.bop)
 + v(xdut.xcore.mn) v(xdut.xcore.mn2) v(xdut.bon)
-+ v(xdut.cp) v(xdut.cn) v(xdut.vcas) v(xdut.refo) v(xdut.xcore.bro) v(xdut.xbias.vbase)
++ v(xdut.cp) v(xdut.cn) v(xdut.vcas) v(xdut.xcore.vcas_line) v(xdut.refo) v(xdut.xcore.bro) v(xdut.xbias.vbase)
 + @q.xdut.xcore.xq1.qnpn13g2[ic] @q.xdut.xcore.xq2.qnpn13g2[ic] @q.xdut.xcore.xq3.qnpn13g2[ic]
 + @q.xdut.xcore.xq4.qnpn13g2[ic] @q.xdut.xcore.xq5.qnpn13g2[ic] @q.xdut.xcore.xq6.qnpn13g2[ic]
 + @q.xdut.xcore.xq7.qnpn13g2[ic] @q.xdut.xcore.xq8.qnpn13g2[ic] @q.xdut.xcore.xq9.qnpn13g2[ic]

@@ -13,14 +13,14 @@ rdrive_n drive_n inn 50
 * save the load, the supply, every HBT's terminals, the cascodes' base currents
 * and every resistor's body current
 * The drawn core's resistors carry the names that its extraction gives them
-* (x1 to x10, x12 and x13; x0 and x11 are the vcas capacitors), so this deck
+* (x0 to x13 but x3 and x7, which are the vcas capacitors), so this deck
 * does not run on the core's schematic. Magic renumbers them whenever the
 * drawing changes, and the resistor post step fails on a missing current.
 save v(out) v(out_ret) i(vsense) i(vsupply) v(vdd_bench)
 + v(xdut.dp) v(xdut.bdp) v(xdut.xcore.edp) v(xdut.dn) v(xdut.bdn) v(xdut.xcore.edn)
 + v(xdut.refd) v(xdut.xcore.erd) v(xdut.xcore.mp) v(xdut.xcore.mp2) v(xdut.bop)
 + v(xdut.xcore.mn) v(xdut.xcore.mn2) v(xdut.bon)
-+ v(xdut.cp) v(xdut.cn) v(xdut.vcas) v(xdut.refo) v(xdut.xcore.bro) v(xdut.xbias.vbase)
++ v(xdut.cp) v(xdut.cn) v(xdut.vcas) v(xdut.xcore.vcas_line) v(xdut.refo) v(xdut.xcore.bro) v(xdut.xbias.vbase)
 + @q.xdut.xcore.xq1.qnpn13g2[ic] @q.xdut.xcore.xq2.qnpn13g2[ic] @q.xdut.xcore.xq3.qnpn13g2[ic]
 + @q.xdut.xcore.xq4.qnpn13g2[ic] @q.xdut.xcore.xq5.qnpn13g2[ic] @q.xdut.xcore.xq6.qnpn13g2[ic]
 + @q.xdut.xcore.xq7.qnpn13g2[ic] @q.xdut.xcore.xq8.qnpn13g2[ic] @q.xdut.xcore.xq9.qnpn13g2[ic]
@@ -29,10 +29,10 @@ save v(out) v(out_ret) i(vsense) i(vsupply) v(vdd_bench)
 + @q.xdut.xcore.xq8.qnpn13g2[ib] @q.xdut.xcore.xq9.qnpn13g2[ib]
 + @q.xdut.xcore.xq10.qnpn13g2[ib] @q.xdut.xcore.xq11.qnpn13g2[ib]
 + @n.xdut.xinput.xr1.nr1[ibody] @n.xdut.xinput.xr2.nr1[ibody]
-+ @n.xdut.xcore.x1.nr1[ibody] @n.xdut.xcore.x2.nr1[ibody] @n.xdut.xcore.x3.nr1[ibody]
++ @n.xdut.xcore.x0.nr1[ibody] @n.xdut.xcore.x1.nr1[ibody] @n.xdut.xcore.x2.nr1[ibody]
 + @n.xdut.xcore.x4.nr1[ibody] @n.xdut.xcore.x5.nr1[ibody] @n.xdut.xcore.x6.nr1[ibody]
-+ @n.xdut.xcore.x7.nr1[ibody] @n.xdut.xcore.x8.nr1[ibody] @n.xdut.xcore.x9.nr1[ibody]
-+ @n.xdut.xcore.x10.nr1[ibody] @n.xdut.xcore.x12.nr1[ibody] @n.xdut.xcore.x13.nr1[ibody]
++ @n.xdut.xcore.x8.nr1[ibody] @n.xdut.xcore.x9.nr1[ibody] @n.xdut.xcore.x10.nr1[ibody]
++ @n.xdut.xcore.x11.nr1[ibody] @n.xdut.xcore.x12.nr1[ibody] @n.xdut.xcore.x13.nr1[ibody]
 + @n.xdut.xinter.xr1.nr1[ibody] @n.xdut.xinter.xr2.nr1[ibody]
 + @n.xdut.xinter.xr3.nr1[ibody] @n.xdut.xinter.xr4.nr1[ibody]
 + @n.xdut.xoutput.xr1.nr1[ibody] @n.xdut.xoutput.xr2.nr1[ibody]
@@ -51,7 +51,7 @@ write soa.raw v(out) v(out_ret) i(vsense) i(vsupply) v(vdd_bench)
 + v(xdut.dp) v(xdut.bdp) v(xdut.xcore.edp) v(xdut.dn) v(xdut.bdn) v(xdut.xcore.edn)
 + v(xdut.refd) v(xdut.xcore.erd) v(xdut.xcore.mp) v(xdut.xcore.mp2) v(xdut.bop)
 + v(xdut.xcore.mn) v(xdut.xcore.mn2) v(xdut.bon)
-+ v(xdut.cp) v(xdut.cn) v(xdut.vcas) v(xdut.refo) v(xdut.xcore.bro) v(xdut.xbias.vbase)
++ v(xdut.cp) v(xdut.cn) v(xdut.vcas) v(xdut.xcore.vcas_line) v(xdut.refo) v(xdut.xcore.bro) v(xdut.xbias.vbase)
 + @q.xdut.xcore.xq1.qnpn13g2[ic] @q.xdut.xcore.xq2.qnpn13g2[ic] @q.xdut.xcore.xq3.qnpn13g2[ic]
 + @q.xdut.xcore.xq4.qnpn13g2[ic] @q.xdut.xcore.xq5.qnpn13g2[ic] @q.xdut.xcore.xq6.qnpn13g2[ic]
 + @q.xdut.xcore.xq7.qnpn13g2[ic] @q.xdut.xcore.xq8.qnpn13g2[ic] @q.xdut.xcore.xq9.qnpn13g2[ic]
@@ -60,10 +60,10 @@ write soa.raw v(out) v(out_ret) i(vsense) i(vsupply) v(vdd_bench)
 + @q.xdut.xcore.xq8.qnpn13g2[ib] @q.xdut.xcore.xq9.qnpn13g2[ib]
 + @q.xdut.xcore.xq10.qnpn13g2[ib] @q.xdut.xcore.xq11.qnpn13g2[ib]
 + @n.xdut.xinput.xr1.nr1[ibody] @n.xdut.xinput.xr2.nr1[ibody]
-+ @n.xdut.xcore.x1.nr1[ibody] @n.xdut.xcore.x2.nr1[ibody] @n.xdut.xcore.x3.nr1[ibody]
++ @n.xdut.xcore.x0.nr1[ibody] @n.xdut.xcore.x1.nr1[ibody] @n.xdut.xcore.x2.nr1[ibody]
 + @n.xdut.xcore.x4.nr1[ibody] @n.xdut.xcore.x5.nr1[ibody] @n.xdut.xcore.x6.nr1[ibody]
-+ @n.xdut.xcore.x7.nr1[ibody] @n.xdut.xcore.x8.nr1[ibody] @n.xdut.xcore.x9.nr1[ibody]
-+ @n.xdut.xcore.x10.nr1[ibody] @n.xdut.xcore.x12.nr1[ibody] @n.xdut.xcore.x13.nr1[ibody]
++ @n.xdut.xcore.x8.nr1[ibody] @n.xdut.xcore.x9.nr1[ibody] @n.xdut.xcore.x10.nr1[ibody]
++ @n.xdut.xcore.x11.nr1[ibody] @n.xdut.xcore.x12.nr1[ibody] @n.xdut.xcore.x13.nr1[ibody]
 + @n.xdut.xinter.xr1.nr1[ibody] @n.xdut.xinter.xr2.nr1[ibody]
 + @n.xdut.xinter.xr3.nr1[ibody] @n.xdut.xinter.xr4.nr1[ibody]
 + @n.xdut.xoutput.xr1.nr1[ibody] @n.xdut.xoutput.xr2.nr1[ibody]

@@ -11,7 +11,8 @@ rsource_n inn 0 50
 iinject 0 xdut.vcas dc 0 ac 0
 
 * Load the cascode bases with their avalanche conductance under +3 dBm drive,
-* 0.6 mS from vcas to ground about the idle vcas (set in the control block).
+* 0.6 mS from the cascode base line to ground about its idle voltage (set in
+* the control block).
 * The four cascodes' summed dIb/dVcb reached -0.574 mS at its most negative
 * instant in soa_overdrive_22g at fast_hot on the first drawn core, and
 * -0.532 mS on the redrawn one (python -m thimble.avalanche). The
@@ -21,11 +22,11 @@ iinject 0 xdut.vcas dc 0 ac 0
 * element of the same size makes the broken loop's vcas node a negative
 * resistance, which a phase margin cannot judge (doc/failures.rst).
 vload_ref load_ref 0 dc 0
-gloaded xdut.vcas 0 xdut.vcas load_ref 0
+gloaded xdut.xcore.vcas_line 0 xdut.xcore.vcas_line load_ref 0
 
 .options method=gear reltol=1e-4
 .control
-save v(xdut.vcas) v(xdut.xbias.q1c) i(v.xdut.xbias.vloop) i(vsupply) v(xdut.cp) v(xdut.cn)
+save v(xdut.vcas) v(xdut.xcore.vcas_line) v(xdut.xbias.q1c) i(v.xdut.xbias.vloop) i(vsupply) v(xdut.cp) v(xdut.cn)
 
 * read the cascodes' forward base current and Q1's current at idle
 op
@@ -34,8 +35,9 @@ let q1_idle_ua = -1e6*i(v.xdut.xbias.vloop)
 let vcas_idle_v = v(xdut.vcas)
 echo "base_ua = $&base_ua"
 echo "q1_idle_ua = $&q1_idle_ua"
+let line_idle_v = v(xdut.xcore.vcas_line)
 echo "vcas_idle_v = $&vcas_idle_v"
-set vcas_idle = $&vcas_idle_v
+set line_idle = $&line_idle_v
 
 * inject voltage, then current, with the cascodes at idle
 alter @v.xdut.xbias.vloop[acmag] = 1
@@ -47,8 +49,9 @@ ac dec 40 1k 100g
 write loop_idle_current.raw v(xdut.vcas) v(xdut.xbias.q1c) i(v.xdut.xbias.vloop)
 alter @iinject[acmag] = 0
 
-* turn the conductance on about the idle vcas, so that the operating point stays
-alter vload_ref dc = $vcas_idle
+* turn the conductance on about the line's idle voltage, so that the operating
+* point stays
+alter vload_ref dc = $line_idle
 alter @gloaded[gain] = 0.6m
 op
 let q1_loaded_ua = -1e6*i(v.xdut.xbias.vloop)

@@ -10,10 +10,9 @@
 #
 # The bias side keeps the name vcas and the core side becomes vcas_core. A
 # probe of xdut.vcas therefore reads the bias block's node: vcas_loop injects
-# its current, hangs its avalanche load and reads its forward side there, next
-# to its break source v.xdut.xbias.vloop. That load of the cascode bases thus
-# sits on the bias side of the route, which at 0.6 mS against a few ohms of
-# route and line resistance moves the loop by nothing that shows.
+# its current and reads its forward side there, next to its break source
+# v.xdut.xbias.vloop. Its avalanche load hangs on xdut.xcore.vcas_line, on
+# the core's side of the route, where the cascode bases are.
 
 import argparse
 import re

@@ -198,9 +198,9 @@ def test_thimble_table():
         soa_figures({"time": np.zeros(3)}, THIMBLE_HBTS[:1], F, 3e-9)
     cascode = THIMBLE_HBTS[7]
     assert cascode.label == "core_q8"
-    assert cascode.names() == ["v(xdut.cp)", "v(xdut.vcas)", "v(xdut.xcore.mp)",
+    assert cascode.names() == ["v(xdut.cp)", "v(xdut.xcore.vcas_line)", "v(xdut.xcore.mp)",
                                "i(@q.xdut.xcore.xq8.qnpn13g2[ic])"]
-    assert {h.base for h in THIMBLE_HBTS if h.instance in THIMBLE_CASCODES} == {"xdut.vcas"}
+    assert {h.base for h in THIMBLE_HBTS if h.instance in THIMBLE_CASCODES} == {"xdut.xcore.vcas_line"}
 
     # check that each cascode sits on its own common-emitter unit
     by_name = {h.instance: h for h in THIMBLE_HBTS}

@@ -20,7 +20,7 @@ PROG = "thimble.avalanche"
 # the core's cascodes with their collectors, and their Nx
 CASCODES = tuple((h.instance, h.collector) for h in THIMBLE_HBTS
                  if h.instance in THIMBLE_CASCODES)
-BASE = "xdut.vcas"
+BASE = "xdut.xcore.vcas_line"
 UNITS = 8
 
 # Grid of the lone device. Below 0.5 V of Vcb the base-collector junction

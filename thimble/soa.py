@@ -52,7 +52,8 @@ class Hbt:
 
 # thimble's HBTs, as instantiated in the benches, with Nx taken from each run's netlist
 # The bias device's collector reaches vcas through a 0 V loop-break source, so
-# vcas is probed in its place.
+# vcas is probed in its place. The cascode bases sit on the core's decoupled
+# vcas_line, 10 ohm from vcas.
 THIMBLE_HBTS = (
     Hbt("xdut.xcore.xq1", "xdut.dp", "xdut.bdp", "xdut.xcore.edp"),
     Hbt("xdut.xcore.xq2", "xdut.dn", "xdut.bdn", "xdut.xcore.edn"),
@@ -61,10 +62,10 @@ THIMBLE_HBTS = (
     Hbt("xdut.xcore.xq5", "xdut.xcore.mp2", "xdut.bop", "0"),
     Hbt("xdut.xcore.xq6", "xdut.xcore.mn", "xdut.bon", "0"),
     Hbt("xdut.xcore.xq7", "xdut.xcore.mn2", "xdut.bon", "0"),
-    Hbt("xdut.xcore.xq8", "xdut.cp", "xdut.vcas", "xdut.xcore.mp"),
-    Hbt("xdut.xcore.xq9", "xdut.cp", "xdut.vcas", "xdut.xcore.mp2"),
-    Hbt("xdut.xcore.xq10", "xdut.cn", "xdut.vcas", "xdut.xcore.mn"),
-    Hbt("xdut.xcore.xq11", "xdut.cn", "xdut.vcas", "xdut.xcore.mn2"),
+    Hbt("xdut.xcore.xq8", "xdut.cp", "xdut.xcore.vcas_line", "xdut.xcore.mp"),
+    Hbt("xdut.xcore.xq9", "xdut.cp", "xdut.xcore.vcas_line", "xdut.xcore.mp2"),
+    Hbt("xdut.xcore.xq10", "xdut.cn", "xdut.xcore.vcas_line", "xdut.xcore.mn"),
+    Hbt("xdut.xcore.xq11", "xdut.cn", "xdut.xcore.vcas_line", "xdut.xcore.mn2"),
     Hbt("xdut.xcore.xq12", "xdut.refo", "xdut.xcore.bro", "0"),
     Hbt("xdut.xbias.xq1", "xdut.vcas", "xdut.xbias.vbase", "0"),
 )
