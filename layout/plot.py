@@ -9,8 +9,8 @@ GDS = "build/layout/core.gds"
 PNG = "doc/core_layout.png"
 LAYER_PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
-# layers shown: active, poly, metals, top metals and the emitter window
-SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0), (33, 0), (128, 0)}
+# layers shown: active, poly, metals, top metals, MIM and the emitter window
+SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0), (33, 0), (128, 0), (36, 0)}
 
 if not os.path.exists(GDS):
     sys.exit(f"{GDS} is missing: run make layout")
@@ -28,7 +28,7 @@ for layer in view.each_layer():
 view.zoom_fit()
 
 os.makedirs(os.path.dirname(PNG), exist_ok=True)
-view.save_image(PNG, 900, 620)
+view.save_image(PNG, 700, 900)
 layout = view.cellview(0).layout()
 box = layout.top_cell().dbbox()
 print(f"wrote {PNG}: core {box.width():.1f} x {box.height():.1f} um")
