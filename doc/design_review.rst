@@ -362,3 +362,84 @@ the model and the datasheet, which follow as their own work.
        the p units and draw at most 0.62 % more (fast_hot, 85 C), under 2 %,
        so the references stay on the axis.
      - ``layout/thermal.py`` and its runs in the layout note
+
+Redrawn core
+------------
+
+The core as redrawn for W5 to W7 was read again from its GDS and scripts,
+with re-extractions of edited copies, and its circuit and testbenches from
+the sign-off run's raw files. Y8, Y9 and Y11 concern the drawing and were
+mended in the core's next drawing. Z4 came from the review of the plan for
+that drawing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Y8
+     - The output base nets carried about 36 fF a side plus 3.6 fF between
+       bop and bon. Their TopMetal1 tracks ran 1.9 um above the grounded
+       Metal4 emitter plates, and a Metal2 strip under each whole base bar
+       lay beside the emitter's Metal2 and under its plate.
+     - high
+     - The tracks are on TopMetal2, each bar is carried out on Metal1 past
+       its ends to a pad of nine Via1, so no base Metal2 lies under a plate,
+       the stacks at the tracks are smaller, and bop's hop is shorter. The
+       extraction gives bop 27.1 fF and bon 26.6 fF, with 3.3 fF between
+       them (36.6 and 36.2 fF before). That is a quarter off, not the half
+       aimed at: the tracks' 95 um of TopMetal2 alone take 7.7 fF and each
+       of the four feeds 2.4 to 3 fF (the design failures note, "Base
+       capacitance of the third core").
+     - the extraction table of the layout note; gain_band_low, 9.42 dB at
+       slow_cold and 85 C (8.74 dB before)
+   * - Y9
+     - ``vcas`` had no AC ground inside the core. The cascode bases tapped
+       a 0.3 um Metal2 line of about 32 ohm and 50 pH, decoupled only in the
+       bias block, and the inner cascodes saw about 4.9 ohm.
+     - high
+     - The bases sit on their own line, ``vcas_line``: a Metal4 line 6.6 um
+       wide between the rows, each bar tapped at both ends with Via1 over
+       4 um and a Via2 and Via3 pad, decoupled by two cap_cmim of 30 by
+       18 um (1.66 pF, 3.7 ohm at 26 GHz) above the cascode row, and fed
+       from the ``vcas`` ports at the side edges through two 20 ohm rsil
+       (10 ohm). The two sides are mirror images.
+     - the route sweep and the wiring-resistance runs in the layout note;
+       vcas_loop, kick_high, kick_low, k_high
+   * - Y11
+     - The extraction ties the resistor-body nets to nothing (Rfloat),
+       which looked like a loss of 9.1 fF a driver emitter resistor. The
+       cp and cn collector paths were matched in capacitance only, cp
+       running about 20 um more TopMetal2 a unit. No Activ or GatPoly fill
+       exclusion covered the RF wiring.
+     - low
+     - The kit's rsil and rppd models carry the body capacitance to their
+       third terminal, which the extracted netlist ties to gnd: a 4 by
+       20 um rsil reads 8.75 fF from its terminals to its body in ngspice,
+       and Magic's floating body node holds 8.78 fF, so the extraction is
+       right to leave that node out and tying it would count the
+       capacitance twice. Substrate ties now surround the driver resistors
+       on three sides and stand beside the damping resistors, so the body
+       terminal is the grounded substrate. cn's exit makes a detour so
+       that both collectors' paths are 60 um, and a short stub trims its
+       capacitance to cp's. The Activ and GatPoly nofill layers (1/23,
+       5/23) are written into ``build/layout/core_release.gds`` after the
+       GDS that sign-off extracts, because Magic reads them as
+       obstructions and then finds no device under them.
+     - ``layout/nofill.py`` (the release GDS differs only by those two
+       layers); the extraction table of the layout note
+   * - Z4
+     - 150 fF on ``vcas`` in the core would not ground the bases in band
+       (-j41 ohm at 26 GHz) and would resonate with the line and the route
+       to the bias block near 22 to 30 GHz or 54 GHz.
+     - high
+     - 1.66 pF with 10 ohm of damping to the bias block's 4.8 pF. With a
+       route of 0 to 0.3 nH the bases see at most 17 ohm, at 8 GHz, and
+       3.3 to 4.7 ohm from 22 to 30 GHz. The core before this drawing
+       oscillated in common mode at 43 to 60 GHz with 25 pH or more of
+       route.
+     - ``layout/vcas_route.py`` and its runs in the layout note

@@ -337,3 +337,63 @@ capacitors (510 fF). The CI run of 2026-12-22 at commit 2ed05e8 then gives
 at slow_cold and 85 C (8.15 dB with the wiring resistance), and a gain
 ripple of 3.42 dB at tt. ``make crossings`` of the same commit gives
 8.09 dB at ss_bcs and 85 C. The EVM keeps only 0.02 dB of margin.
+
+
+Base capacitance of the third core
+----------------------------------
+
+The core's third drawing was to halve the output base nets' capacitance,
+36.6 fF a side, toward about 18 fF. Each step was judged by ``signoff
+extract signoff/core.toml core``, whose nets are summed in the layout note.
+
+1. The tracks moved from TopMetal1 to TopMetal2, and the Metal2 strip under
+   each base bar was cut to 3 um of Via1 at each end. bop gave 30.2 fF and
+   bon 29.1 fF, with 3.2 fF between them.
+2. bop on a TopMetal2 track below the row and bon on one between the rows,
+   so that the nets never cross and every feed is a short jog. The coupling
+   between them rose to 6.1 fF, because every bop pad then lies between the
+   two tracks, and the totals to 29.0 and 30.3 fF. Dropped.
+3. The first drawing again, with each bar carried out on Metal1 past its
+   ends to a pad of nine Via1 so that no base Metal2 lies under the emitter
+   plate, the track stacks' lower pads cut from 1.9 to 1.4 um, the tracks
+   2 um nearer the row, and bop's TopMetal1 hop cut to the length that its
+   two TopVia2 need. bop gave 27.1 fF and bon 26.6 fF, with 3.3 fF between
+   them. This is the drawing that stands.
+
+Trials on copies measured where the rest goes: 11.5 um less TopMetal2
+track took 0.93 fF off, so the tracks' 95 um a net hold about 7.7 fF; taking
+one unit's feed away took 2.4 to 3.0 fF, so the four feeds hold about
+11 fF; the PCell's own base metal holds 3.8 fF. A half needs shorter tracks
+and fewer feeds, which means a placement whose units of one side sit closer
+together than the ABBA row allows, for example a two-row common-centroid
+quad. That redraw is left for later. The low range's band gain at
+slow_cold and 85 C rose from 8.74 to 9.42 dB with the drawing that stands.
+
+
+Common-mode oscillation through the vcas route
+----------------------------------------------
+
+With the cascode bases decoupled only in the bias block, any inductance
+between the core's ``vcas`` port and the bias block lets the cascodes
+oscillate in common mode. ``layout/vcas_route.py`` on the kick benches of
+the second core at tt found a free-running common mode at about 60 GHz with
+25 pH of route, 56 GHz with 50 pH and 43 GHz with 100 pH in the high range,
+and 49 GHz in the low range, growing to 0.7 to 2.5 V peak to peak. sp_high
+and vcas_loop did not show it except in their idle current, which fell to
+20 to 24 mA; K stayed at 51.
+
+The third core decouples the bases inside the core with 1.66 pF and feeds
+them from ``vcas`` through 10 ohm. The same sweep then moves no figure by
+more than 0.05 dB or 0.05 degrees up to 1 nH of route.
+
+
+Extracted resistor names after a redraw
+---------------------------------------
+
+The first soa_overdrive_22g run on the third core failed in ngspice's
+``write``, because ``benches/overdrive.spice`` saved the body current of
+``x3``, which the new extraction gives to a capacitor. Magic numbers the
+extracted devices by their geometry, so every change to the drawing can
+move the names. The deck now lists the twelve resistors that the
+extraction names, and the resistor post step fails on a missing current,
+so a stale list cannot pass unseen.
