@@ -379,15 +379,14 @@ foreach {name net} {Q4 mp Q5 mp2 Q6 mn Q7 mn2} {
 # Bases of the output units
 #   Each bar is carried out on Metal1 past both ends of the unit to a pad of
 #   nine Via1, and a 0.6 um Metal2 drop from each pad runs down to one of two
-#   TopMetal2 tracks below the row, landing on a pad with 16 cuts of Via2 to
-#   Via4, TopVia1 and one TopVia2. No Metal2 under the emitter plates and
-#   tracks on TopMetal2 keep the base nets away from the grounded plates. bop leaves
-#   at the left edge and bon at the right edge, both on the lower track. At
-#   the axis bop jogs up on TopMetal2 and bon crosses under it on a TopMetal1
-#   bridge between the pads of its inner units. bop passes one TopMetal1 hop
-#   on its upper track, so both nets see two TopVia2 between port and upper
-#   unit. Each side has one unit on the lower track with long drops (Q4, Q7)
-#   and one on the upper track with short drops (Q5, Q6).
+#   TopMetal2 tracks below the row, landing on a pad with nine cuts each of
+#   Via2 to Via4, four TopVia1 and one TopVia2. No base Metal2 lies under the
+#   grounded emitter plates. bop leaves at the left edge and bon at the right
+#   edge, both on the lower track. At the axis bop jogs up on TopMetal2 and
+#   bon crosses under it on a TopMetal1 bridge between the pads of its inner
+#   units; bop's TopMetal1 hop to Q5's inner pad mirrors that bridge. Each
+#   side has one unit on the lower track with long drops (Q4, Q7) and one on
+#   the upper track with short drops (Q5, Q6).
 set track_width 2.0
 set lower0 [expr {$bus1 + 5.76}]
 set lower1 [expr {$lower0 + $track_width}]
@@ -417,7 +416,7 @@ foreach {name t0 t1} [list Q4 $lower0 $lower1 Q5 $upper0 $upper1 Q6 $upper0 $upp
         rect m2 [expr {$x0 + 0.24}] [expr {$t0 + 0.24}] [expr {$x1 - 0.24}] [expr {$t1 - 0.24}]
         via via2 [expr {$x0 + 0.3}] [expr {$t0 + 0.3}] [expr {$x1 - 0.3}] [expr {$t1 - 0.3}]
         stack 3 5 [expr {$x0 + 0.3}] [expr {$t0 + 0.3}] [expr {$x1 - 0.3}] [expr {$t1 - 0.3}]
-        via via5 [expr {$x0 + 0.3}] [expr {$t0 + 0.3}] [expr {$x1 - 0.3}] [expr {$t1 - 0.3}]
+        via via5 [expr {$x0 + 0.25}] [expr {$t0 + 0.25}] [expr {$x1 - 0.25}] [expr {$t1 - 0.25}]
         via via6 [expr {$x0 + 0.05}] [expr {$t0 + 0.05}] [expr {$x1 - 0.05}] [expr {$t1 - 0.05}]
     }
 }
@@ -434,19 +433,22 @@ lassign [local Q5 [expr {-0.925 - 0.375 - $pad}] 0 0 0] x0 y0 track_end
 rect m7 [expr {-$edge}] $lower0 1.0 $lower1
 rect m7 -1.0 $lower0 1.0 $upper1
 rect m7 -1.0 $upper0 9.3 $upper1
-rect m7 11.5 $upper0 $track_end $upper1
+rect m7 23.0 $upper0 $track_end $upper1
 
-# bon: lower track from the right edge, bridge under the jog, upper track to Q6
+# bon: lower track from the right edge, bridge under the jog, upper track to
+# Q6 and on past it, which trims its capacitance to bop's
 rect m7 $bon_right0 $lower0 $edge $lower1
-rect m7 [expr {-$track_end}] $upper0 $bon_left1 $upper1
+rect m7 [expr {-$track_end - 9.0}] $upper0 $bon_left1 $upper1
 rect m6 $bon_right0 [expr {$lower0 - 0.4}] $bon_right1 [expr {$middle + 1.0}]
 rect m6 $bon_left0 [expr {$middle - 1.0}] $bon_right1 [expr {$middle + 1.0}]
 rect m6 $bon_left0 [expr {$middle - 1.0}] $bon_left1 [expr {$upper1 + 0.4}]
 
-# bop's TopMetal1 hop on its upper track, for the same two TopVia2 as bon's bridge
-rect m6 6.9 [expr {$upper - 1.4}] 13.9 [expr {$upper + 1.4}]
+# bop's TopMetal1 hop from its upper track to Q5's inner pad, the mirror of
+# bon's bridge: each net's inner feed of its upper unit passes one TopVia2
+# and the outer feed three
+lassign [local Q5 [expr {13.875 + 0.375 + $pad}] 0 [expr {13.875 + 0.375}] 0] x0 y0 q5_inner
+rect m6 6.9 [expr {$upper - 1.0}] $q5_inner [expr {$upper + 1.0}]
 via via6 7.4 [expr {$upper - 0.95}] 9.3 [expr {$upper + 0.95}]
-via via6 11.5 [expr {$upper - 0.95}] 13.4 [expr {$upper + 0.95}]
 pin bop m7 [expr {-$edge}] $lower0 [expr {-$edge + 1}] $lower1
 pin bon m7 [expr {$edge - 1}] $lower0 $edge $lower1
 nofill [expr {-$edge}] [expr {$lower0 - 0.5}] $edge [expr {$ce + 3.0}]
@@ -529,8 +531,9 @@ foreach {name side} {R11 -1 R12 1} {
 
     # upper end into the line, lower end out to the edge
     rect m2 [expr {$cx + $side * 1.0}] [expr {$rdamp_top - 0.4}] [expr {$side * ($vline_out - 1.4)}] [expr {$rdamp_top + 0.4}]
-    via via2 [expr {$side * ($vline_out - 1.3)}] [expr {$rdamp_top - 0.34}] [expr {$side * ($vline_out - 0.3)}] [expr {$rdamp_top + 0.34}]
-    via via3 [expr {$side * ($vline_out - 1.3)}] [expr {$rdamp_top - 0.34}] [expr {$side * ($vline_out - 0.3)}] [expr {$rdamp_top + 0.34}]
+    rect m2 [expr {$side * ($vline_out - 1.4)}] [expr {$rdamp_top - 0.8}] [expr {$side * ($vline_out - 0.2)}] [expr {$rdamp_top + 0.8}]
+    via via2 [expr {$side * ($vline_out - 1.34)}] [expr {$rdamp_top - 0.74}] [expr {$side * ($vline_out - 0.26)}] [expr {$rdamp_top + 0.74}]
+    via via3 [expr {$side * ($vline_out - 1.34)}] [expr {$rdamp_top - 0.74}] [expr {$side * ($vline_out - 0.26)}] [expr {$rdamp_top + 0.74}]
     rect m2 [expr {$cx - $side * 1.0}] [expr {$rdamp_bottom - 0.4}] [expr {$side * $edge}] [expr {$rdamp_bottom + 0.4}]
     pin vcas m2 [expr {$side * ($edge - 1)}] [expr {$rdamp_bottom - 0.4}] [expr {$side * $edge}] [expr {$rdamp_bottom + 0.4}]
 
@@ -601,7 +604,7 @@ rect m7 $exit0 [expr {$detour1 - 2.8}] $exit1 $top
 
 # a short TopMetal2 stub trims cn's capacitance to cp's, because the cp bus
 # carries more metal than cn's join for the same path
-rect m7 $exit1 [expr {$top - 2.0}] [expr {$exit1 + 12.0}] $top
+rect m7 $exit1 [expr {$top - 2.0}] [expr {$exit1 + 18.0}] $top
 
 # Output reference
 # collector refo to the lower end of R4 on Metal3
