@@ -89,8 +89,8 @@ UPPER = (UPPER0 + UPPER1) / 2
 MIDDLE = (LOWER1 + UPPER0) / 2
 DROP = 0.6
 PAD = 2.0
-HOP_VIAS = ((7.4, 9.3), (11.5, 13.4))
-HOP_WIDTH = 2.8
+HOP_VIA = (7.4, 9.3)
+HOP_WIDTH = 2.0
 BRIDGE_WIDTH = 2.0
 OUTPUT_TRACK = {"Q4": "lower", "Q5": "upper", "Q6": "upper", "Q7": "lower"}
 OUTPUT_NET = {"Q4": "bop", "Q5": "bop", "Q6": "bon", "Q7": "bon"}
@@ -203,8 +203,7 @@ def cut_boxes():
             t0, t1 = track_y(name)
             for kind in stack:
                 boxes[name, end, kind] = (kind, (x0, t0, x1, t1))
-    for number, (x0, x1) in enumerate(HOP_VIAS):
-        boxes["hop", str(number), "tv2"] = ("tv2", (x0 - 0.1, UPPER0, x1 + 0.1, UPPER1))
+    boxes["hop", "0", "tv2"] = ("tv2", (HOP_VIA[0] - 0.1, UPPER0, HOP_VIA[1] + 0.1, UPPER1))
     e0, e1 = span("Q12")
     for kind in ("via2", "via3"):
         boxes["Q12", "emitter", kind] = (kind, local("Q12", e0, -0.8, e1, 0.1))
@@ -417,21 +416,25 @@ def output_bases(network):
         feed(name, end, tm1)
 
     # bop: lower track from the left edge past Q4, the jog at the axis, the
-    # upper track with its TopMetal1 hop, on to Q5
-    hop = [sum(x) / 2 for x in HOP_VIAS]
+    # upper track to its TopMetal1 hop, which lands on Q5's inner pad as
+    # bon's bridge lands on Q6's, and the upper track from that pad's TopVia2
+    # to Q5's outer pad
+    hop = sum(HOP_VIA) / 2
     track("bop", "lower", [("bop", -EDGE), ("wire_bop_q4_outer", pad_x("Q4", "outer")),
                            ("wire_bop_q4_inner", pad_x("Q4", "inner")), ("wire_bop_jog_lower", 0.0)])
     track("bop", "jog", [("wire_bop_jog_lower", LOWER), ("wire_bop_jog_upper", UPPER)])
-    track("bop", "upper", [("wire_bop_jog_upper", 0.0), ("wire_bop_hop0", hop[0])])
-    network.add("bop_hop_tv2_0", "wire_bop_hop0", "wire_bop_hop_tm1_0", network.cuts("hop", "0", "tv2"))
-    track("bop", "hop", [("wire_bop_hop_tm1_0", hop[0]), ("wire_bop_hop_tm1_1", hop[1])],
+    track("bop", "upper", [("wire_bop_jog_upper", 0.0), ("wire_bop_hop", hop)])
+    network.add("bop_hop_tv2", "wire_bop_hop", "wire_bop_hop_tm1", network.cuts("hop", "0", "tv2"))
+    track("bop", "hop", [("wire_bop_hop_tm1", hop), ("wire_q5_inner_tm1", pad_x("Q5", "inner"))],
           "tm1", HOP_WIDTH)
-    network.add("bop_hop_tv2_1", "wire_bop_hop_tm1_1", "wire_bop_hop1", network.cuts("hop", "1", "tv2"))
-    track("bop", "upper_hop", [("wire_bop_hop1", hop[1]), ("wire_bop_q5_inner", pad_x("Q5", "inner")),
+    feed("Q5", "inner", "wire_q5_inner_tm1")
+    network.add("q5_inner_tv2", "wire_q5_inner_tm1", "wire_bop_q5_inner",
+                network.cuts("Q5", "inner", "tv2"))
+    track("bop", "upper_hop", [("wire_bop_q5_inner", pad_x("Q5", "inner")),
                                ("wire_bop_q5_outer", pad_x("Q5", "outer"))])
-    for name in ("Q4", "Q5"):
-        for end in ("outer", "inner"):
-            pad(name, end, f"wire_bop_{name.lower()}_{end}")
+    pad("Q5", "outer", "wire_bop_q5_outer")
+    for end in ("outer", "inner"):
+        pad("Q4", end, f"wire_bop_q4_{end}")
 
     # bon: lower track from the right edge to Q7's inner pad, whose TopVia2
     # also carries the TopMetal1 bridge to Q6's inner pad, and the upper
