@@ -2,47 +2,55 @@ Core layout
 ===========
 
 The core (``xschem/core.sch``) is the only drawn block of thimble. It holds
-the driver pair, the output and cascode units, their two reference diodes
-and four resistors, 108 x 82.5 um in all. The other blocks stay schematic.
-You build the layout with ``make layout``, which writes
-``build/layout/core.gds`` in four steps:
+the driver pair with its nine emitter resistor strips, the output and
+cascode units, their two reference diodes, the cascode base line with its
+two decoupling capacitors and damping resistors, and the output reference's
+base resistor, 111 x 142.8 um in all. The other blocks stay schematic. You
+build the layout with ``make layout``, which writes ``build/layout/core.gds``
+in four steps:
 
 1. ``layout/pcells.py`` (run under ``$PYTHON_EXE``) writes the kit's KLayout
    PCell npn13G2 for Nx = 1, 4 and 8, one PCell per process.
 2. ``layout/core.tcl`` (run by Magic) reads those cells with
-   ``gds readonly true``, draws the resistors with Magic's IHP generators
-   (``bar 0``, no guard ring), places and wires everything, writes the GDS
-   and lists the fill-exclusion areas in ``build/layout/core.nofill``.
+   ``gds readonly true``, draws the resistors and capacitors with Magic's
+   IHP generators (``bar 0``, no guard ring), places and wires everything,
+   writes the GDS and lists the fill-exclusion areas in
+   ``build/layout/core.nofill``.
 3. ``layout/extblock.py`` adds EXTBlock (111/0) over the rppd, because Magic
    leaves it out of the GDS (Rppd.d).
-4. ``layout/nofill.py`` draws those areas on NoMetFiller (160/0).
+4. ``layout/nofill.py`` draws those areas on NoMetFiller (160/0), then
+   writes ``build/layout/core_release.gds`` with the Activ and GatPoly
+   exclusion as well (see Fill exclusion).
 
 ``layout/plot.py`` draws ``doc/core_layout.png`` from the GDS. The picture
-below was drawn on 2026-12-22 from the GDS of ``make layout`` of the same
-day.
+below was drawn on 2026-12-22 from the GDS of ``make layout`` at the commit
+that added this text.
 
 .. image:: core_layout.png
-   :width: 100%
+   :width: 70%
 
 Floorplan and matching
 ----------------------
 
 The core is symmetric about the vertical axis, and every device on the
 right of the axis is the mirror image of its partner on the left. The
-driver is at the bottom, the output and cascode rows above the ground bus,
-and the collectors leave at the top on TopMetal2.
+driver is at the bottom with its resistors below it, the output and cascode
+rows above the ground bus, and the collectors leave at the top on
+TopMetal2 between the two decoupling capacitors.
 
 ===============  ==============================================================
 Row              Devices, left to right
 ===============  ==============================================================
+capacitors       C1, the cp and cn exits, C2
 tie row          substrate contacts above the cascode row
 cascode          dummy, Q8 (cp), Q10 (cn), R4, Q11 (cn), Q9 (cp), dummy
+base line        vcas_line on Metal4, R11 and R12 at the side edges
 common emitter   dummy, Q4 (p), Q6 (n), Q12, Q7 (n), Q5 (p), dummy
 tie row          substrate contacts below the common-emitter row
-base tracks      two TopMetal1 tracks for bop and bon
+base tracks      two TopMetal2 tracks for bop and bon
 ground bus       Metal3 to Metal5, with a row of substrate contacts under it
 driver           dummy, Q1, Q3, Q2, dummy
-resistors        R1, R3, R2, each below its own driver device
+resistors        R7, R6, R5, R1 (edp), R3 (erd), R2, R8, R9, R10 (edn)
 ===============  ==============================================================
 
 The four common-emitter units form one ABBA row, so both sides share the
@@ -57,12 +65,11 @@ node (mp and mp2 on the p side, mn and mn2 on the n side). The two stacks of
 a side are joined only at their bases and collectors. This keeps every
 npn13G2 alone on its nets, which is what lets the extraction keep the
 schematic's names Q1 to Q12, so that probes such as
-``@q.xdut.xcore.xq4.qnpn13g2[ic]`` work on the extracted core. The four
-resistors are extracted as ``x0`` to ``x3`` (R1, R4, R2 and R3), whose body
-currents ``benches/overdrive.spice`` saves. Magic's numbering follows the
-geometry in no simple way, and R4's height in ``layout/core.tcl`` was set
-so that it matches the earlier core. Check it after every change to the
-drawing.
+``@q.xdut.xcore.xq4.qnpn13g2[ic]`` work on the extracted core. The
+resistors and capacitors are numbered by Magic, by their geometry: the
+resistors are ``x0`` to ``x13`` but ``x3`` and ``x7``, which are C1 and C2.
+``benches/overdrive.spice`` saves their body currents by those names, so
+check them after every change to the drawing.
 
 Ground and substrate ties
 -------------------------
@@ -73,123 +80,178 @@ Metal3, Metal4 and Metal5 in parallel, 8.4 um high and tied through Via3 and
 Via4 arrays, and it carries the ``gnd`` label at both side edges. The
 driver's emitter resistors return through a Metal3 line below them and two
 risers outside the driver row. Two outer Metal3 risers join the bus to the
-dummies of the upper rows and to the upper tie row.
+dummies of the upper rows, the upper tie row and the capacitors' top
+plates.
 
 Every npn13G2's p+ ring has contacts on all four sides under a 0.5 um Metal1
 strap (160 contacts on an Nx=8 unit). The straps of a row are joined
 across the 1 um gaps between the rings, and each row's straps reach ground
 through Via1 and Via2 at both ends, into the dummies' plates or the outer
-risers. Three rows of substrate
-contacts are strapped on Metal1 to gnd:
+risers. Rows of substrate contacts are strapped on Metal1 to gnd:
 
-- under the ground bus, as before,
+- under the ground bus,
 - below the common-emitter row (299 contacts), tied up into every emitter
   plate,
 - above the cascode row (284 contacts, open over R4), tied into the outer
-  risers.
+  risers,
+- on three sides of the driver resistors (193 contacts a side and a row
+  along the bottom), tied into their return line,
+- beside each damping resistor, tied into the outer riser.
+
+The kit's rsil and rppd models carry each resistor's capacitance to its
+third terminal, which the netlist ties to gnd, so these ties make that
+terminal the grounded substrate it stands for. Magic extracts the resistor
+body as a node of its own with the same capacitance to the substrate (a
+4 by 20 um rsil gives 8.78 fF there, and 8.75 fF from its terminals to its
+body in ngspice), and signoff leaves that node floating (Rfloat). That is
+right: tying it would count the capacitance twice.
 
 Base wiring
 -----------
 
-Every output base bar has Via1 along its whole length (36 cuts on an Nx=8
-unit) into a Metal2 strip, which runs on past both ends of the unit. From
-each end a 1 um Metal2 drop runs down to one of two TopMetal1 tracks below
-the row and lands through 16 cuts of Via2, Via3 and Via4 each and two
-TopVia1. Each bar is so fed from both ends. bop leaves at the left edge and
-bon at the right edge, both on the lower track. At the axis the nets change
-tracks, bop on a TopMetal1 jog and bon over it on a TopMetal2 bridge with one
-TopVia2 at each end. bop hops over a short piece of TopMetal2 on its upper
-track, with one TopVia2 at each end, so that both nets pass two TopVia2 on
-the way to their upper unit. Each side then has one unit on the lower track
-with long drops (Q4, Q7) and one on the upper track with short drops (Q5,
-Q6). The upper bon track runs on past Q6 as far as the bop track reaches
-past Q5, so that both nets carry the same metal.
+Each output base bar is carried out on Metal1 past both ends of the unit to
+a pad of nine Via1, so no base Metal2 lies under the grounded emitter
+plates. From each pad a 0.6 um Metal2 drop runs down to one of two
+TopMetal2 tracks below the row, where it lands on a pad with nine cuts each
+of Via2, Via3 and Via4, four TopVia1 and one TopVia2. Each bar is so fed
+from both ends. bop leaves at the left edge and bon at the right edge, both
+on the lower track. At the axis bop jogs up to the upper track on TopMetal2,
+and bon crosses under the jog on a TopMetal1 bridge from Q7's inner pad to
+Q6's. bop reaches Q5's inner pad over a TopMetal1 hop of its own, which
+mirrors bon's bridge: each net's inner feed of its upper unit passes one
+TopVia2, and the outer feed three. Each side has one unit on the lower
+track with long drops (Q4, Q7) and one on the upper track with short drops
+(Q5, Q6). bon's upper track runs on past Q6, which trims its capacitance to
+bop's.
 
-``layout/wiring_resistance.py`` adds up each path from the drawing, with
-the sheet and cut resistances of the kit's Magic extraction rules (typical
-corner): 110 mohm/sq on Metal1, 88 mohm/sq on Metal2 to Metal5, 18 mohm/sq
-on TopMetal1, 11 mohm/sq on TopMetal2, 9 ohm a cut of Via1 to Via4,
-2.2 ohm a TopVia1 and 1.1 ohm a TopVia2. Run without arguments, it prints
-the table below. A unit's figure is its two feeds in parallel (track, hop,
-via stack of 2.79 ohm and drop) plus the 36 Via1 of its bar.
+``layout/wiring_resistance.py`` nets this wiring as a resistor ladder, with
+the cut counts read from the GDS and the sheet and cut resistances of the
+kit's Magic extraction rules (typical corner, SG13G2 Process
+Specification, sections 2.13 and 2.14): 110 mohm/sq on Metal1, 88 mohm/sq
+on Metal2 to Metal5, 18 mohm/sq on TopMetal1, 11 mohm/sq on TopMetal2,
+9 ohm a cut of Via1 to Via4, 2.2 ohm a TopVia1 and 1.1 ohm a TopVia2. Each
+bar is 6.83 ohm end to end, and its eight fingers each draw from it, so
+each half counts as 1.19 ohm. Run without arguments, the script prints:
 
-========  ==========  ======================  ==========  ===========
-Unit      Side        Track to the two drops  Drop        Unit (ohm)
-========  ==========  ======================  ==========  ===========
-Q4        bop         11.7 and 28.3 um        11.7 um     2.27
-Q5        bop         80.2 and 96.8 um, hop   4.0 um      3.42
-Q6        bon         51.5 and 68.1 um, hop   4.0 um      3.29
-Q7        bon         32.0 and 48.5 um        11.7 um     2.38
-========  ==========  ======================  ==========  ===========
+========  =========  ===========
+Unit      Track      Port to bar
+========  =========  ===========
+Q4, bop   lower      4.25 ohm
+Q5, bop   upper      5.14 ohm
+Q6, bon   upper      4.95 ohm
+Q7, bon   lower      4.36 ohm
+========  =========  ===========
 
-Taking the two units of a side in parallel gives 1.36 ohm for bop and
-1.38 ohm for bon. On the earlier core bop had about 8 ohm of Metal2 and one
-Via1 a tap, and bon about 1 ohm.
+The two units of a side in parallel give 2.33 ohm for bop and 2.32 ohm for
+bon. Two paths were added up by hand as a check. One feed of Q5 from its
+track is a TopVia2 (1.1), a TopVia1 (2.2/4), three levels of nine cuts
+(3 ohm), the drop (0.088 x 1.54/0.6 = 0.23), the Via1 pad (1.0), the
+Metal1 to the bar's end (0.07) and half the bar (1.19), 6.34 ohm. For a
+cascode, each end of Q8's bar is a Via1 group of ten (0.9), a Metal2 strip
+(0.088 x 2.5/0.2 = 1.1), fifteen cuts each of Via2 and Via3 (1.2) and half
+the bar (0.5), 3.70 ohm, and the inner end has 0.24 ohm more of line; the
+two ends in parallel, 0.07 ohm of line and the two capacitor straps in
+parallel (0.20 ohm) give 2.17 ohm, which the script gives too.
 
-Each cascode base bar has five Via1 at each end into a short Metal2 strip
-with a 0.4 um Metal2 drop to the ``vcas`` line, 2.48 ohm an end with its
-vias. Vias along
-the whole bar would need a Metal2 strip under the collector strap of the
-unit below, which added 3 fF between ``vcas`` and each middle node. The
-``vcas`` line is Metal2, 0.3 um wide, and runs between the two rows from edge
-to edge. Each driver base bar has 18 Via1 into a Metal2 strip and leaves at
-the bottom edge.
+The cascodes see 2.17 ohm (Q8, Q9) and 2.42 ohm (Q10, Q11) from the
+capacitors, the two sides alike.
+
+Cascode base line
+-----------------
+
+The cascode bases sit on their own line, ``vcas_line``, which is decoupled
+inside the core. Each cascode base bar has Via1 over 4 um at each end into a
+Metal2 strip that runs out past the unit to a pad with Via2 and Via3 up to a
+Metal4 line 6.6 um wide between the common-emitter and cascode rows; the
+pads between two units are shared. The line is split at the axis, where the
+output reference's base rises on Metal4, and a Metal2 link joins its
+halves. At each side the line rises on a Metal4 strap to the bottom plate
+of a cap_cmim of 30 by 18 um above the cascode row (C1, C2, 1.66 pF in all,
+3.7 ohm at 26 GHz), whose top plate is grounded on the outer riser through
+TopVia1, and meets a 20 ohm rsil (R11, R12) to the ``vcas`` port at the
+side edge. The two rsil give 10 ohm between the bias block's decoupling
+and the core's.
+
+A common-base stage with an inductive base can oscillate, and the route
+from the bias block to the core is not drawn here. ``layout/vcas_route.py``
+puts a route inductance (with 1 ohm per nH) between the core's ``vcas``
+port and the bias block in a copy of a sign-off run folder and runs it
+again. At tt on the extracted core, @@ROUTE@@
 
 Ports
 -----
 
 Every port is labelled on a stub of metal that reaches the cell boundary,
-and no label lies under another metal. Positions are in um, with the origin
-at the centre of the driver reference Q3.
+and no port label lies under another metal. Positions are in um, with the
+origin at the centre of the driver reference Q3.
 
 ========  ==========  ============  ===============================
 Port      Layer       Edge          Position
 ========  ==========  ============  ===============================
-bdp       Metal2      bottom        x = -13.75 to -12.75
-bdn       Metal2      bottom        x = 12.75 to 13.75
+bdp       Metal2      left          y = -4.5 to -3.5
+bdn       Metal2      right         y = -4.5 to -3.5
 dp        TopMetal1   left          y = -1.20 to 0.44
 dn        TopMetal1   right         y = -1.20 to 0.44
-bop       TopMetal1   left          y = 14.96 to 16.60
-bon       TopMetal1   right         y = 14.96 to 16.60
+bop       TopMetal2   left          y = 16.96 to 18.96
+bon       TopMetal2   right         y = 16.96 to 18.96
 cp        TopMetal2   top           x = -5.4 to -2.6
 cn        TopMetal2   top           x = 2.6 to 5.4
-vcas      Metal2      left, right   y = 33.45 to 33.75
+vcas      Metal2      left, right   y = 28.7 to 29.5
 refd      Metal4      bottom        x = -2.4 to -1.9
 refo      Metal5      top           x = -0.4 to 0.4
 gnd       Metal5      left, right   y = 2.8 to 11.2 (bus of Metal3 to Metal5)
 ========  ==========  ============  ===============================
 
-The cell spans x = -54 to 54 and y = -31.63 to 50.9. dp and dn rise from the
-collector on a short via stack and run to the edge on TopMetal1 below the
-ground bus, where they carry less capacitance than on Metal2.
+The cell spans x = -55.5 to 55.5 and y = -76.34 to 66.5. The two ``vcas``
+labels sit on separate pieces, each behind its own damping resistor, which
+the level above joins (``joined = ["vcas"]`` in both sign-off
+configurations): the bias block's route must reach both side edges. dp and
+dn rise from the collector on a short via stack and run to the edge on
+TopMetal1 below the ground bus, and bdp and bdn run to the edges on a
+Metal2 channel between the driver row and its resistors.
 
 Fill exclusion
 --------------
 
-NoMetFiller (160/0) covers the driver, the dp and dn routes, the base
-tracks, the output and cascode rows and the collector exits, 6,180 um2 in
-all. The kit's metal and top-metal fillers both keep clear of it. The
-per-layer nofill datatypes (8/23 to 134/23) are not drawn: Magic reads them
-as obstructions and then extracts far less capacitance under them (67 fF in
-all instead of 288 fF on a trial GDS).
+NoMetFiller (160/0) covers the driver and its resistors, the dp and dn
+routes, the base tracks, the output and cascode rows, the capacitors and
+the collector exits, 10,522 um2 in all. The kit's metal and top-metal
+fillers both keep clear of it. Its Activ and GatPoly fillers read only
+their own nofill datatypes (1/23 and 5/23), which Magic takes for
+obstructions: with them, Magic finds no npn13G2 under the RF wiring and LVS
+fails. ``layout/nofill.py`` therefore draws 1/23 and 5/23 over the same
+areas in ``build/layout/core_release.gds``, written after
+``build/layout/core.gds``, and checks that the two files differ in those
+two layers alone. Sign-off judges ``core.gds``. ``core_release.gds`` is the
+file to hand over, and no signoff check runs on it, because its extraction
+fails; the comparison stands in (``signoff/pending``, ``core_release``).
 
 Driver resistors
 ----------------
 
-The driver emitter resistors R1 and R2 are rsil 4 by 20 um and the
-reference emitter resistor R3 is rsil 1 by 20 um. They have as many squares
-as the 2 by 10 um and 0.5 by 10 um of the first cut, so R3 stays four times
-R1, and each end is twice as wide for its contacts. Each end has two rows of
-contacts, drawn by the generator with ``end_contact_size 0.5`` and
-``res_to_endcont 0.37``, because one row across 4 um holds only 11 contacts
-(3.3 mA), less than the driver's average current. Two rows of Via1 in the
-parent cell take each end to its Metal2 landing.
+The driver's emitter resistors are nine identical rsil strips, 3 by
+62.7 um, 148 ohm each: four in parallel for each driver (R1, R5, R6, R7 on
+edp and R2, R8, R9, R10 on edn, 37.1 ohm) and one for the reference (R3
+on erd), which keeps the 1:4 ratio by construction. Each end has two rows
+of eight contacts, drawn by the generator with ``end_contact_size 0.5`` and
+``res_to_endcont 0.37``, and two rows of Via1 in the parent cell take it to
+a Metal2 landing that joins the four strips of a driver. The strips sit
+below the driver row, R1's four on the left under Q1, R3 on the axis and
+R2's four on the right, and return through a Metal3 line under them.
 
-The outer row of contacts is fed through 0.34 um more of the resistor's
-head, so it carries less than half of the current. Taking each row's
-contacts in parallel, with 8 to 20 ohm a contact on poly (SG13G2 Process
-Specification, section 2.14), and 7 ohm a square of rsil between the rows,
-the inner row carries 57 to 65 % of an end's current.
+The strips are sized for the mean current against their contacts and the
+RMS current against their width, the tighter of the two kit figures
+counting for rsil's contacts: 0.3 mA a contact in the SG13G2 Process
+Specification (section 2.15), 0.11 mA a contact in the kit's PCell
+parameters. The outer row of contacts is fed through 0.34 um more of the
+head, so the inner row carries up to 65 % of an end's current, and a strip
+holds 8 x 0.11 mA / 0.65 = 1.35 mA. At +3 dBm drive, 22 GHz and fast_hot
+(``signoff sim signoff/thimble.toml soa_overdrive_22g --corner
+fast_hot``, from the strips' body currents in ``soa.raw``) each driver
+strip carries 1.21 mA mean and 1.68 mA RMS, and R3 0.89 mA, against
+1.35 mA by contacts and 6 mA by width (2 mA/um, the kit's PCell parameter
+for rsil). The earlier 4 by 20 um resistors carried 4.74 mA against 2.4 mA
+by the same reckoning.
 
 Collectors
 ----------
@@ -199,59 +261,46 @@ Metal3 strap, as wide as the device, that lands on the emitter of the
 cascode above it. Each cascode collector bar is widened on Metal1 and taken
 up by eight small via towers, one per emitter finger, with three cuts on
 each level up to Metal5 and one TopVia1, to a TopMetal1 plate over the
-device. Towers are used rather than strips along the whole device, because
-the edges of those strips carried most of the collector's capacitance.
+device.
 
 - cp: two TopVia2 at the inner end of each cp unit, TopMetal2 risers and a
-  TopMetal2 bus just above the row.
-- cn: the TopMetal1 plates of its two units are joined across the centre. cn
-  rises on TopMetal1 under the cp bus and changes to TopMetal2 through two
-  TopVia2 just above it. A 40 um TopMetal2 stub along the top edge stands in
-  for the longer cp bus.
+  TopMetal2 bus just above the row, and an exit straight up to the top edge.
+- cn: the TopMetal1 plates of its two units are joined across the centre.
+  cn rises on TopMetal1 under the cp bus, changes to TopMetal2 through two
+  TopVia2 just above it, and makes a detour of 21 um over C2 on its way to
+  the top edge, with an 18 um stub along the edge.
 
-Both exits are 2.8 um wide and leave at the top edge.
+The cp bus reaches further than the cn join, so the detour gives cn the
+same length of path: from each unit's centre to the top edge, cp's two units
+average 59.6 um and cn's 61.5 um. The stub trims cn's capacitance to cp's
+(table below). Both exits are 2.8 um wide.
 
 Current density
 ---------------
 
 The limits are those of the SG13G2 Process Specification, section 2.15
 (maximum current densities, 11 years at 105 C): 1 mA/um on Metal1, 2 mA/um
-on Metal2 to Metal5, 15 mA/um on TopMetal1, 16 mA/um on TopMetal2, 0.3 mA
-per contact, 0.4 mA per Via1 to Via4, 1.4 mA per TopVia1 and 10 mA per
-TopVia2. The rsil itself is limited only by its contacts (section 2.7).
+on Metal2 to Metal5, 15 mA/um on TopMetal1, 16 mA/um on TopMetal2, 0.4 mA
+per Via1 to Via4, 1.4 mA per TopVia1 and 10 mA per TopVia2, and 0.3 mA per
+contact, or 0.11 mA for rsil's contacts (the kit's PCell parameters).
 
-The design currents are below, as averages over whole cycles. Those at
--3 dBm drive and 26 GHz come from ``signoff run signoff/core.toml`` of
-2026-12-22 (the figures ``ic_unit_core_qN_ma`` of its ``large_26g`` runs at
-tt, slow_cold and fast_hot, times Nx), those at +3 dBm and 26 GHz from
-``signoff sim signoff/thimble.toml soa_overdrive --corner CORNER`` of
-2026-12-22 at the same three corners.
-
-=======================  ==================  ==================
-Device                   -3 dBm drive        +3 dBm drive
-=======================  ==================  ==================
-driver Q1, Q2            3.7 to 3.9 mA       4.6 to 4.7 mA
-driver reference Q3      0.87 to 0.90 mA     0.86 to 0.89 mA
-output unit, each        7.2 to 7.5 mA       8.6 to 9.4 mA
-=======================  ==================  ==================
-
-Every path is held to the larger average, because the limits are
-electromigration limits. Lines and straps are also at least as wide as
-design peaks of 12 mA a driver and 20 mA an output unit need. The cut counts
-were counted in ``build/layout/core.gds`` of 2026-12-22 and are those of
-the earlier core, whose collector, emitter and resistor paths were kept.
+The design currents are averages over whole cycles at +3 dBm drive, from
+``signoff sim signoff/thimble.toml soa_overdrive_22g --corner fast_hot``
+on the drawn core. The output units and cascodes carry the currents of the
+earlier core within 3 %. The cut counts were counted in
+``build/layout/core.gds``.
 
 ==========================================  ====================  =============  =============
 Path                                        Drawn                 Holds          Must carry
 ==========================================  ====================  =============  =============
-R1, R2 contacts, each end                   2 rows of 11          5.1 mA         4.7 mA
-R1, R2 Via1, each end                       18                    7.2 mA         4.7 mA
-R1, R2 Metal2 landing and its Via2          6 um, 42              12 mA          4.7 mA
-driver emitter Via2 on the device           36                    14.4 mA        4.7 mA
-driver emitter strap (Metal3)               6.1 um                12.2 mA        4.7 mA
-driver return line and risers (Metal3)      6.2 um                12.4 mA        4.7 mA
-R3 contacts, each end                       2 rows of 3           1.4 mA         0.9 mA
-R3 Via1 and Via2, each end                  4, 9                  1.6 mA         0.9 mA
+driver strip contacts, each end             2 rows of 8           1.35 mA        1.21 mA
+driver strip Via1, each end                 14                    5.6 mA         1.21 mA
+driver Metal2 landing and its Via2          15 um, 108            43 mA          4.84 mA
+driver emitter Via2 on the device           36                    14.4 mA        4.84 mA
+driver emitter strap (Metal3)               15 um                 30 mA          4.84 mA
+driver return line and risers (Metal3)      6.2 um                12.4 mA        4.84 mA
+R3 contacts, each end                       2 rows of 8           1.35 mA        0.89 mA
+R3 Via1 and Via2, each end                  14, 21                5.6 mA         0.89 mA
 output emitter plate (Metal4), each unit    14.8 um               29.6 mA        9.4 mA
 output emitter Via2 and Via3, each unit     72 + 72               28.8 mA        9.4 mA
 ground bus, Metal3 to Metal5 in parallel    3 x 8.4 um            50 mA          18.8 mA
@@ -269,60 +318,63 @@ exits (TopMetal2, cn riser TopMetal1)       2.8 um                42 mA         
 ==========================================  ====================  =============  =============
 
 The ground bus is sized as if the two units of one half of the row left at
-one end. "Holds" for the contacts is the end's current at which the busiest
-contact of the inner row reaches 0.3 mA, with the inner row's share at 65 %.
-The base, ``vcas`` and substrate paths carry base currents of tens of
-microamperes, far below every limit.
+one end. The base, ``vcas_line`` and substrate paths carry base currents of
+tens of microamperes as their mean. The damping resistors R11 and R12
+carry 0.07 mA mean and 1.1 mA RMS under that drive, against 6 x 0.11 /
+0.65 = 1.0 mA by their two rows of six contacts and 4 mA by their width.
 
 Extracted wiring capacitance
 ----------------------------
 
-``signoff extract signoff/core.toml core`` of 2026-12-22 gives the table
-below, each net's figure being the sum of the capacitors in
-``build/extracted/core.spice`` that name the net. The figures include the
-metal inside the npn13G2 PCells, which Magic extracts as wiring too. Every
-partner pair matches within 0.5 fF.
+``signoff extract signoff/core.toml core`` gives the table below, each
+net's figure being the sum of the capacitors in
+``build/extracted/core.spice`` that name the net, for the core before and
+after this drawing. The figures include the metal inside the npn13G2
+PCells, which Magic extracts as wiring too. Every partner pair matches
+within 0.5 fF.
 
-=======  ==========  ==========  =======================================
-Net      Total (fF)  To gnd      Largest coupling
-=======  ==========  ==========  =======================================
-bdp      7.36        3.98        edp 2.97
-bdn      7.36        3.98        edn 2.97
-dp       9.38        7.02        edp 2.23
-dn       9.38        7.03        edn 2.23
-bop      36.64       32.61       bon 3.60
-bon      36.15       32.14       bop 3.60
-mp       17.16       9.60        vcas 4.36, cp 2.95
-mn       17.25       9.55        vcas 4.36, cn 2.88
-mp2      17.16       9.60        vcas 4.36, cp 2.95
-mn2      17.22       9.55        vcas 4.36, cn 2.88
-cp       20.62       11.65       mp and mp2 2.95 each, cn 2.42
-cn       20.88       11.81       mn and mn2 2.88 each, cp 2.42
-vcas     32.00       13.61       mp, mp2, mn, mn2 4.36 each
-refd     4.13        3.41        erd 0.50
-refo     3.89        2.58        bro 0.44, cn 0.39
-bro      3.16        2.29        refo 0.44, cn 0.20
-=======  ==========  ==========  =======================================
+==========  ================  ================  =======================================
+Net         Before (fF)       Now (fF)          Largest coupling now
+==========  ================  ================  =======================================
+bdp         7.36              9.92              edp 3.90
+bdn         7.36              9.92              edn 3.90
+dp          9.38              9.70              edp 2.44
+dn          9.38              9.71              edn 2.44
+bop         36.64             27.56             bon 3.35
+bon         36.15             27.50             bop 3.35
+mp          17.16             23.26             vcas_line 11.07, cp 2.39
+mn          17.25             23.27             vcas_line 11.05, cn 2.38
+mp2         17.16             23.26             vcas_line 11.07, cp 2.39
+mn2         17.22             23.27             vcas_line 11.05, cn 2.38
+cp          20.62             23.07             vcas_line 2.75, mp and mp2 2.39 each
+cn          20.88             23.16             vcas_line 2.46, mn and mn2 2.38 each
+vcas        32.00             2.08              R11 and R12 bodies 0.14 each
+vcas_line   (none)            120.88            mp, mp2, mn, mn2 about 11.1 each
+refd        4.13              7.57              erd 0.70
+refo        3.89              4.87              vcas_line 0.77
+bro         3.16              3.59              vcas_line 0.74
+==========  ================  ================  =======================================
 
-``signoff run signoff/core.toml`` in the CI run of 2026-12-22 at commit
-2ed05e8 ends in SIGNOFF PASS with ``core.wiring_fF`` = 250.75 fF, the sum of
-every wiring capacitor in the extracted core, and ``core.area_um2`` =
-8913.2. The whole circuit with the extracted core gives 11.73 dBm at tt,
-10.91 dBm at slow_cold and 12.42 dBm at fast_hot at -3 dBm drive and 26 GHz
-(row ``core_function``, at least 5 dBm).
+The base nets lost a quarter, not the half that was aimed at (the design
+failures note, "Base capacitance of the third core"). The middle nodes gain
+11 fF each to ``vcas_line``, the Metal4 line over their Metal3 straps;
+both are low-impedance nodes, a cascode's emitter and an AC ground. cp and
+cn gain 2.5 fF each, mostly from their longer exits past the capacitors.
+@@COREFUNCTION@@
 
 Wiring resistance
 -----------------
 
 The extraction gives the core's wiring capacitance but not its resistance,
 so ``layout/wiring_resistance.py`` adds the drawn resistance to a copy of a
-sign-off run folder and runs it again: the base paths above, the emitter
+sign-off run folder and runs it again: the output base ladder above, the
+cascode base line from the capacitors' node to each bar, the emitter
 plates and ground bus of the output units (0.42 to 0.45 ohm), the middle
-nodes' straps (0.19 ohm at the collector, 0.17 ohm at the cascode's
-emitter), the driver's bases and emitters (3.19 and 0.52 ohm), and the
-``vcas`` line as a ladder between its two edge ports with each cascode bar
-tapping it at both ends. It then runs the bench's own post step. You run
-it on a folder of ``signoff sim``, for example:
+nodes' straps (0.22 ohm at the collector, 0.14 ohm at the cascode's
+emitter), the driver's bases (4.62 ohm, mostly the Metal2 channel),
+collectors (5.14 ohm), emitters (0.53 ohm) and the strips' return
+(1.02 ohm), and the damping resistors' heads. It then runs the bench's own
+post step. You run it on a folder of ``signoff sim``, for example:
 
 .. code-block:: sh
 
@@ -330,28 +382,7 @@ it on a folder of ``signoff sim``, for example:
    build/venv/bin/python layout/wiring_resistance.py \
        build/signoff/thimble.sim.sp_low/spec/sp_low/slow_cold_temp_85
 
-With the interstage at 0.43 nH, 510 fF of coupling and a 260 ohm shunt,
-the runs of the CI run of 2026-12-22 at commit 2ed05e8 at slow_cold and
-85 C give:
-
-==============================  ==========  ===============  ==========
-Figure                          Drawn       With resistance  Limit
-==============================  ==========  ===============  ==========
-gain, high range (dB)           15.15       14.50            10
-gain, low range (dB)            8.74        8.15             8
-s11, high range (dB)            -10.07      -10.08           -7
-s11, low range (dB)             -10.07      -10.11           -7
-Rollett K, high range           26.2        19.1             1
-output at 26 GHz (dBm)          10.26       10.02            5
-PAE at 26 GHz (%)               21.8        20.9             6
-==============================  ==========  ===============  ==========
-
-Every row holds with the resistance. The low range's gain loses 0.59 dB,
-about equally to the output bases and to the emitters, and it has the least
-margin. With the interstage at its earlier 0.5 nH the same runs gave
-8.12 dB drawn and 7.59 dB with resistance, which is why the interstage was
-retuned (the design failures note, "Low-range gain with the wiring
-resistance", "EVM after the redraw" and "Low-range gain at a crossing").
+@@WIRED@@
 
 Heat
 ----
@@ -394,38 +425,23 @@ Layout fault
 Metal1 under the ground bus, one on each side of the substrate-tie strap,
 instead of on TopMetal2 and TopMetal1 above the cascode row. Each unit's
 collector leaves on Metal2 toward the nearer side edge and drops to its bus
-on Metal1 just inside the edge, clear of the ring straps and tie rows. DRC
-and LVS still pass. ``signoff extract signoff/core.toml core`` on a patched
-copy of the tree, of 2026-12-22, gives cp 69.18 fF and cn 82.41 fF, 48.6
-and 61.5 fF more than the table above. On that copy, ``signoff sim
-signoff/thimble.toml sp_low --corner slow_cold`` gives ``gain_min_db`` =
-4.33 dB at 85 C with the interstage at 0.45 nH and its shunt at 280 ohm,
-against 8.84 dB on the unpatched tree, so the row ``gain_band_low`` (at least 8 dB) fails.
+on Metal1 in the gap between the rings' straps and the damping resistors.
+DRC and LVS still pass. ``signoff extract signoff/core.toml core`` on a
+patched copy gives cp 74.2 fF and cn 90.6 fF, 51 and 68 fF more than the
+table above. On that copy, ``signoff sim signoff/thimble.toml sp_low
+--corner slow_cold`` gives ``gain_min_db`` = 4.34 dB at 85 C (6.93 dB at
+27 C) against 9.42 dB on the unpatched tree, so the row ``gain_band_low``
+(at least 8 dB) fails.
 
 Known limits
 ------------
 
 The cascode collector towers hold 9.6 mA against 9.4 mA at +3 dBm and
-fast_hot, 2 % of margin (it was 10 % on the earlier core, whose output units
-drew 8.7 mA at most under the same drive). Every extra cut there adds
-collector capacitance.
+fast_hot, 2 % of margin. Every extra cut there adds collector capacitance.
 
-The redraw costs base capacitance. Bringing bop and bon to the side edges
-with equal resistance takes about 100 um of TopMetal1 a net, and the base
-nets carry 36 fF against 11.2 fF on the earlier core, dp and dn 9.4 fF
-against 3.9 fF. The interstage was retuned for it, and ``gain_band_low`` at
-slow_cold and 85 C keeps 0.74 dB of margin, 0.15 dB with the wiring
-resistance.
+The base nets carry 27.5 fF a side, against the 18 fF aimed at. Shorter
+tracks and fewer feeds would need a placement whose units of one side sit
+closer together than the ABBA row allows.
 
-Within a side, the unit on the upper track sees about 1 ohm more than the
-unit on the lower track, because of its longer track and the two TopVia2.
-The sides match, because each has one of each.
-
-The ``vcas`` line is 0.3 um of Metal2 from edge to edge, about 16 ohm from
-an edge to the axis, which the wiring-resistance run includes. It carries only base currents and relies on the bias
-block's decoupling at both edges.
-
-The outer contact row at each resistor end carries less than the inner row,
-so the ends hold less than the 6.6 mA that 22 contacts would hold if they
-shared the current evenly. The kit's DRC deck refuses Magic's bar contacts,
-so more contact rows or a wider resistor is the remedy.
+The heat estimate above was made on the earlier core, whose output and
+cascode rows this drawing keeps.
