@@ -176,7 +176,32 @@ A common-base stage with an inductive base can oscillate, and the route
 from the bias block to the core is not drawn here. ``layout/vcas_route.py``
 puts a route inductance (with 1 ohm per nH) between the core's ``vcas``
 port and the bias block in a copy of a sign-off run folder and runs it
-again. At tt on the extracted core, @@ROUTE@@
+again. At tt on the extracted core, the runs of ``signoff sim signoff/thimble.toml BENCH --corner tt`` rerun
+by the script give:
+
+==============================  ==========  ==========  ==========  ==========
+Figure                          0 nH        0.1 nH      0.2 nH      0.3 nH
+==============================  ==========  ==========  ==========  ==========
+sp_high gain, 22 to 30 GHz      20.38 dB    20.38 dB    20.38 dB    20.38 dB
+sp_high Rollett K               31.39       31.39       31.39       31.39
+kick_high ring-down             85.53 dB    85.53 dB    85.52 dB    85.52 dB
+kick_high envelope fall         3.51 dB     3.51 dB     3.51 dB     3.51 dB
+kick_low ring-down              95.55 dB    95.55 dB    95.54 dB    95.54 dB
+kick_low envelope fall          16.45 dB    16.45 dB    16.44 dB    16.43 dB
+vcas_loop phase margin          93.95 deg   93.95 deg   93.97 deg   93.98 deg
+|Z| at vcas_line, 26 GHz        3.17 ohm    4.07 ohm    3.83 ohm    3.70 ohm
+|Z| at vcas_line, peak          none        8.3 ohm     12.4 ohm    16.5 ohm
+                                            at 9.7 GHz  at 9.1 GHz  at 7.8 GHz
+==============================  ==========  ==========  ==========  ==========
+
+The only resonance is the route's with the line's 1.66 pF, below the band
+and damped by the 10 ohm, and from 22 to 30 GHz the bases see 2.8 to
+5.0 ohm. On the earlier core, which had no decoupling inside, 25 pH of route
+already let the cascodes oscillate in common mode (the design failures
+note, "Common-mode oscillation through the vcas route"). Changing the
+damping to 5 or 15 ohm, in a trial on the schematic core, moved no figure
+of these benches by more than 0.4 degrees, and raised or lowered the
+0.3 nH peak to 26.6 or 14.9 ohm.
 
 Ports
 -----
