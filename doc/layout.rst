@@ -385,7 +385,11 @@ failures note, "Base capacitance of the third core"). The middle nodes gain
 11 fF each to ``vcas_line``, the Metal4 line over their Metal3 straps;
 both are low-impedance nodes, a cascode's emitter and an AC ground. cp and
 cn gain 2.5 fF each, mostly from their longer exits past the capacitors.
-@@COREFUNCTION@@
+``signoff run signoff/core.toml`` in the CI run gives ``core.wiring_fF``
+= 512.6 fF, the sum of every wiring capacitor in the extracted core, and
+``core.area_um2`` = 15,855. The whole circuit with the extracted core gives
+11.68 dBm at tt, 10.90 dBm at slow_cold and 12.39 dBm at fast_hot at
+-3 dBm drive and 26 GHz (row ``core_function``, at least 5 dBm).
 
 Wiring resistance
 -----------------
@@ -407,7 +411,34 @@ post step. You run it on a folder of ``signoff sim``, for example:
    build/venv/bin/python layout/wiring_resistance.py \
        build/signoff/thimble.sim.sp_low/spec/sp_low/slow_cold_temp_85
 
-@@WIRED@@
+The runs of 2026-12-23 on the third core give (``signoff sim ...
+--samples 0`` at slow_cold and 85 C for sp_high and sp_low, and at tt for
+the kicks, then the script on each folder; the ss_bcs row comes from
+``signoff sim signoff/crossings/thimble_crossings.toml sp_low --corner
+ss_bcs``):
+
+=====================================  ==========  ===============  ==========
+Figure                                 Drawn       With resistance  Limit
+=====================================  ==========  ===============  ==========
+gain, high range, slow_cold 85 C       16.02 dB    15.15 dB         10 dB
+gain, low range, slow_cold 85 C        9.38 dB     8.59 dB          8 dB
+gain, low range, ss_bcs 85 C           8.36 dB     7.86 dB          8 dB
+s11, high range, slow_cold 85 C        -9.63 dB    -9.78 dB         -7 dB
+s11, low range, slow_cold 85 C         -9.83 dB    -9.95 dB         -7 dB
+Rollett K, high range, slow_cold 85 C  24.1        21.7             1
+Rollett K, low range, slow_cold 85 C   54.4        52.1             1
+kick_high ring-down, tt                85.5 dB     88.2 dB          40 dB
+kick_high envelope fall, tt            3.5 dB      8.9 dB           0 dB
+kick_low ring-down, tt                 95.5 dB     94.2 dB          40 dB
+kick_low envelope fall, tt             16.4 dB     13.5 dB          0 dB
+=====================================  ==========  ===============  ==========
+
+Every sign-off row holds with the resistance. The low range's band gain
+keeps 0.59 dB at slow_cold and 85 C (0.15 dB on the second core), and
+falls 0.14 dB under its limit at the ss_bcs crossing and 85 C (0.35 dB
+under on the second core), where 22 GHz is the low end. That crossing is
+run outside CI and no row judges it yet, so it stands on the pending list
+as ``wired_crossing_low`` until the circuit recovers the margin.
 
 Heat
 ----

@@ -48,48 +48,57 @@ Every binding row of the specification is met at every corner (tt,
 slow_cold, fast_hot), at every temperature a row names and at every mismatch
 sample, with the core drawn and extracted. The figures below are the worst
 of each row from `bash .ci/run` in a clean clone with an empty `HOME` on
-2026-12-22, at commit 2ed05e8, whose two sign-off runs both end in SIGNOFF
-PASS. The datasheet, doc/datasheet.rst, lists every row and figure with its
-corner and source, and its tables and plots are generated from that run by
-`make datasheet`.
+2026-12-23, at commit @@CICOMMIT@@, whose two sign-off runs both end in
+SIGNOFF PASS. The datasheet, doc/datasheet.rst, lists every row and figure
+with its corner and source, and its tables and plots are generated from that
+run by `make datasheet`.
 
 | Row | Limit | Worst | Source |
 |---|---|---|---|
-| Small-signal gain, 22 to 30 GHz, high range | at least 10 dB | 15.1 dB | extracted core |
+| Small-signal gain, 22 to 30 GHz, high range | at least 10 dB | 16.0 dB | extracted core |
 | Output power at -3 dBm drive, 22, 26 and 30 GHz | at least 5 dBm | 10.2 dBm (30 GHz) | extracted core |
-| PAE at -3 dBm drive, 26 GHz | at least 6 % | 21.0 % | extracted core |
-| Input return loss, 22 to 30 GHz, both ranges | at most -7 dB | -9.78 dB | extracted core |
-| Rollett K and \|delta\|, 1 to 60 GHz, both ranges | above 1, below 1 | 26.2, 0.649 | extracted core |
-| Low-range supply current share | at most 40 % | 37.0 % | extracted core |
-| Low-range gain and OP1dB at 26 GHz | at least 8 dB, -4 dBm | 12.4 dB, 7.28 dBm | extracted core |
-| Supply power at tt | at most 75 mW | 58.3 mW | extracted core |
-| Model OP1dB against the transistors | at most 0.5 dB | 0.08 dB | model |
-| 64-QAM 4 GBd EVM at 4 dB below OP1dB (stretch) | at most -25 dB | -25.02 dB | model |
+| PAE at -3 dBm drive, 26 GHz | at least 6 % | 20.6 % | extracted core |
+| Input return loss, 22 to 30 GHz, both ranges | at most -7 dB | -9.47 dB | extracted core |
+| Rollett K and \|delta\|, 1 to 60 GHz, both ranges | above 1, below 1 | 24.1, 0.649 | extracted core |
+| Low-range supply current share | at most 40 % | 36.8 % | extracted core |
+| Low-range gain and OP1dB at 26 GHz | at least 8 dB, -4 dBm | 12.8 dB, 7.05 dBm | extracted core |
+| Supply power at tt | at most 75 mW | 59.0 mW | extracted core |
+| Model OP1dB against the transistors | at most 0.5 dB | 0.06 dB | model |
+| 64-QAM 4 GBd EVM at 4 dB below OP1dB (stretch) | at most -25 dB | -24.81 dB, missed | model |
 | Output power at -3 dBm, 26 GHz (stretch) | at least 7 dBm | 10.9 dBm | extracted core |
 
 The project's own rows are met too. Those that bound the worst cases are:
 
 | Row of the project's own | Limit | Worst | Where |
 |---|---|---|---|
-| Output power at -3 dBm drive, slow process at 85 C, 22, 26 and 30 GHz | at least 5 dBm | 8.17 dBm | 30 GHz |
-| PAE at -3 dBm drive, slow process at 85 C, 26 GHz | at least 6 % | 21.8 % | 26 GHz |
-| Peak Vcb of every HBT, -3 and +3 dBm, 22, 26 and 30 GHz | at most 3.8 V | 2.37 V | cascode, +3 dBm, 22 GHz, fast_hot |
-| Resistor DC current against its rating, idle and +3 dBm | at most 100 % | 93.3 % | driver emitter rsil, 22 GHz, fast_hot |
-| Low-range gain, 22 to 30 GHz | at least 8 dB | 8.74 dB | slow_cold, 85 C |
-| Phase margin of the vcas loop, idle and loaded | at least 45 degrees | 92.5 degrees | fast_hot |
+| Output power at -3 dBm drive, slow process at 85 C, 22, 26 and 30 GHz | at least 5 dBm | 8.33 dBm | 30 GHz |
+| PAE at -3 dBm drive, slow process at 85 C, 26 GHz | at least 6 % | 21.7 % | 26 GHz |
+| Peak Vcb of every HBT, -3 and +3 dBm, 22, 26 and 30 GHz | at most 3.8 V | 2.28 V | cascode, +3 dBm, 22 GHz, fast_hot |
+| Resistor DC current against its rating, idle and +3 dBm | at most 100 % | 90.0 % | interstage supply filter, 30 GHz, fast_hot |
+| Low-range gain, 22 to 30 GHz | at least 8 dB | 9.38 dB | slow_cold, 85 C |
+| Phase margin of the vcas loop, idle and loaded | at least 45 degrees | 92.8 degrees | fast_hot |
+| Cascode base line move under +3 dBm drive | at most 20 mV | 13.8 mV | 22 GHz, slow_cold |
 
 "Extracted core" means the drawn core extracted by Magic (capacitance
 only) with the other four blocks as schematics, and "model" the Wiener
-model of doc/model.rst, fitted at each corner from the same run. The drawn
-core's wiring resistance, which the extraction leaves out, is added in a
-rerun of its own at slow_cold and 85 C (doc/layout.rst), where the low
-range's gain keeps 8.15 dB. One design target of the project's own stays
-missed and printed: the gain ripple from 22 to 30 GHz at tt is 3.4 dB
-against 3 dB, after three recorded attempts (doc/failures.rst). The SOA
-limits are the minimums of the SG13G2 Process Specification, section 3.1,
-and the resistor ratings those of its sections 2.7, 2.8 and 2.15. The
-crossings of process, passives, supply and temperature are in
-doc/crossings.rst, and the layout in doc/layout.rst.
+model of doc/model.rst, fitted at each corner from the same run. The core
+is in its third drawing (doc/layout.rst): the driver's emitter resistors are
+nine rsil strips sized for 0.11 mA a contact, the output bases are fed from
+TopMetal2 tracks (27.5 fF a side, 36.6 fF before), and the cascode bases
+sit on a line decoupled inside the core by 1.66 pF and fed from `vcas`
+through 10 ohm. The drawn core's wiring resistance, which the extraction
+leaves out, is added in reruns of their own (`layout/wiring_resistance.py`,
+doc/layout.rst): at slow_cold and 85 C the low range's band gain keeps
+8.59 dB (9.38 dB without it), and at the ss_bcs crossing and 85 C it falls to 7.86 dB
+(8.36 dB without it) against the 8 dB of gain_band_low. Two design targets
+stay missed and printed: the gain ripple from 22 to 30 GHz at tt is 3.61 dB
+against 3 dB, after three recorded attempts on the earlier core, and the
+EVM stretch row gives -24.81 dB at fast_hot against -25 dB
+(doc/failures.rst). The SOA limits are the minimums of the SG13G2 Process
+Specification, section 3.1, and the resistor ratings those of its sections
+2.7, 2.8 and 2.15. The crossings of process, passives, supply and
+temperature are in doc/crossings.rst, which describes the second core, and
+the layout in doc/layout.rst.
 
 ## No logic
 
@@ -110,7 +119,7 @@ matplotlib) are installed into `build/venv` by `make venv`.
 
 | Command | What it does |
 |---|---|
-| `make layout` | the drawn core, `build/layout/core.gds` |
+| `make layout` | the drawn core: `build/layout/core.gds`, which sign-off judges, and `build/layout/core_release.gds`, the same with the Activ and GatPoly fill exclusion |
 | `make sim-tt` | the whole circuit at the typical corner: -3 dBm drive at 26 GHz |
 | `make test` | the unit tests of the measurement code and the passive models |
 | `make signoff` | `signoff run signoff/thimble.toml`, every row at every corner |
@@ -127,7 +136,7 @@ that everything that failed stands in `signoff/pending`, with its reason.
 | Folder | Contents |
 |---|---|
 | `xschem/` | the five leaf cells and the symbols of the passive models |
-| `layout/` | the drawn core: Magic script, PCell export, EXTBlock fix-up and plot |
+| `layout/` | the drawn core: Magic script, PCell export, EXTBlock and fill-exclusion steps, plot, and the reruns outside CI (wiring resistance, vcas route, heat) |
 | `models/` | the spiral inductor and Guanella balun models |
 | `spice/` | the top level, `thimble.spice` |
 | `benches/` | the ngspice testbenches |
@@ -140,19 +149,18 @@ that everything that failed stands in `signoff/pending`, with its reason.
 
 `signoff run --release` was run on both configurations in the project's
 checkout on 2026-12-22, at commit eeb4052. It has not been run again since
-the repairs of the landed design's review (the redrawn core, the interstage
-retuned, the resistor ratings and the rows added), so the table below is
-that of the earlier circuit. The CI run above is the current one.
+the core was redrawn twice, so the table below is that of the first drawn
+core. The CI run above is the current one.
 
 | Configuration | Verdict | What it judged |
 |---|---|---|
 | `signoff/core.toml` | SIGNOFF PASS | the locked copies, DRC (zero errors), LVS (match), extraction, and the whole circuit's output power at 26 GHz on the extracted core at every corner |
 | `signoff/thimble.toml` | SIGNOFF PASS | the locked copies, 35 of 35 rows at every corner, temperature and mismatch sample, and all four planted faults caught |
 
-Both pass because every binding row is met with the core extracted and
-nothing of the specification's stands in `signoff/pending`. The one line
-left there, `ripple_target`, is a design target of the project's own, which
-the release does not judge: the gain ripple from 22 to 30 GHz at tt was
-3.3 dB against 3 dB after three recorded attempts, and it stays printed as
-the stretch row `gain_ripple`. Liberty, timing arcs and logic are not
-applicable, because thimble is an RF amplifier with no logic.
+`signoff/pending` holds two lines, neither of the specification's.
+`ripple_target` is the project's own gain-ripple target, printed as the
+stretch row `gain_ripple`. `core_release` says that sign-off judges
+`build/layout/core.gds`, while the file to hand over is
+`build/layout/core_release.gds`, which adds the Activ and GatPoly fill
+exclusion that Magic cannot extract through. Liberty, timing arcs and logic
+are not applicable, because thimble is an RF amplifier with no logic.
