@@ -74,8 +74,8 @@ Where the figures come from
 ---------------------------
 
 Every figure below comes from one sign-off run: ``bash .ci/run`` in a clean
-clone of the project with an empty ``HOME`` on 2026-12-22, at commit
-2ed05e8, which runs
+clone of the project with an empty ``HOME`` on 2026-12-23, at commit
+6a91259, on the core's third drawing, which runs
 ``signoff run signoff/thimble.toml`` and ``signoff run signoff/core.toml``.
 The tables below and the plots are generated from that run's folder by
 ``make datasheet RUN=FOLDER``. The drawn core's own configuration ends in
@@ -184,13 +184,16 @@ Limitations
 - The noise floor is an estimate from ``.noise``, because ngspice has no
   periodic noise analysis and its devices are silent in a transient.
 - The extraction is capacitance only, so the core's wiring adds no
-  resistance or inductance to the figures.
+  resistance or inductance to the figures. Reruns with the drawn
+  resistance added (doc/layout.rst) keep every row, with 8.59 dB of
+  low-range band gain at slow_cold and 85 C.
 - The spiral inductors and the Guanella balun are the project's own lumped
   models (doc/passives.rst), because the kit has no inductor.
 - The model's full-band curves scale the 26 GHz curves by the linear part's
   gain, and its OP1dB is the same at every frequency.
-- The gain ripple from 22 to 30 GHz at tt is above its 3 dB design target,
-  after three recorded attempts (doc/failures.rst).
+- The gain ripple from 22 to 30 GHz at tt is 3.61 dB, above its 3 dB
+  design target, after three recorded attempts (doc/failures.rst), and the
+  EVM stretch row gives -24.81 dB at fast_hot against its -25 dB.
 - Resistor currents are rated from the SG13G2 Process Specification. An
   rsil is limited by its contacts (section 2.7), 0.3 mA a contact at each end
   (section 2.15), and an rppd by 1.2 mA per um of width (section 2.8) or by
@@ -200,9 +203,9 @@ Limitations
   36 across 12.5 um). The drawn core's rsil have two rows of contacts at each
   end, and their rating assumes that the inner row carries 65 % of the
   current (doc/layout.rst). The resistor_current rows hold every resistor to
-  its rating at idle and at +3 dBm drive. At 26 GHz the driver's emitter
-  resistors are the tightest, at 91.7 to 92.4 % of their 5.1 mA, and the
-  13 ohm driver supply filter (rsil, 12.5 um wide) carries less, under 88 %
-  of its 10.8 mA. At 22 GHz the emitter resistors reach 93.3 % and at
-  30 GHz 92.8 %, both at fast_hot. At the ss_bcs crossing, outside the
-  sign-off corners, they reach 99.0 % (doc/crossings.rst).
+  its rating at idle and at +3 dBm drive. The 13 ohm driver supply filter
+  (rsil, 12.5 um wide) is the tightest, at 88.6, 89.5 and 90.0 % of its
+  10.8 mA at 26, 22 and 30 GHz and fast_hot. The core's driver emitter
+  strips are sized for the kit's tighter 0.11 mA a contact, and carry 89 %
+  of that rating at 22 GHz and fast_hot (32.8 % of the rating that the row
+  takes).

@@ -13,17 +13,19 @@ Operating point
 
 The table gives the design values at the typical corner (1.6 V, 27 C) in the
 high range. The low range scales both reference currents by about 0.35. In
-``signoff sim signoff/thimble.toml sp_high sp_low idle`` of 2026-12-21 on the
-extracted core, the idle bench reads 28.3 mA of supply current in the high
-range and 10.4 mA in the low range at tt.
+the CI run of 2026-12-23 on the third core, the kick benches read 28.4 mA of
+supply current at idle in the high range and 10.4 mA in the low range at
+tt.
 
 ============================  ================  ==========================
 Device                        Size              Bias
 ============================  ================  ==========================
-driver, each side             npn13G2 Nx=4      3.5 mA, 37 ohm rsil emitter
+driver, each side             npn13G2 Nx=4      3.5 mA, 37 ohm rsil emitter, four
+                                                strips
 output stage, each side       2 x npn13G2 Nx=8  9 mA
-cascode, each side            2 x npn13G2 Nx=8  base at vcas, about 1.22 V
-driver reference              npn13G2 Nx=1      0.9 mA, 146 ohm emitter
+cascode, each side            2 x npn13G2 Nx=8  base on vcas_line, about 1.22 V
+driver reference              npn13G2 Nx=1      0.9 mA, 148 ohm emitter, one
+                                                strip
 output reference              npn13G2 Nx=1      0.63 mA, 4.6 kohm base
 ============================  ================  ==========================
 
@@ -34,7 +36,10 @@ through the 100 ohm rppd input shunts from the decoupled reference node, so no
 DC flows in the shunts. The output bases are fed through 290 ohm rsil
 resistors from their reference node. Each common-emitter unit has its own
 cascode, with its own middle node (``mp``, ``mp2``, ``mn`` and ``mn2``), so
-that every device keeps its name in the extracted netlist.
+that every device keeps its name in the extracted netlist. The cascode bases
+sit on ``vcas_line`` inside the core, decoupled there by 1.66 pF of cap_cmim
+and fed from the bias block's ``vcas`` through 10 ohm, so that they see a
+few ohms in band whatever the route from the bias block (the layout note).
 
 Passive network
 ---------------
@@ -75,45 +80,45 @@ Large-signal stress
 -------------------
 
 At -3 dBm drive the output stage runs into compression and its supply
-current rises from about 28 mA to 36 mA (58.3 mW at tt). The resistor
+current rises from about 28 mA to 37 mA (59.0 mW at tt). The resistor
 across the interstage tank limits the swing at the output bases, which keeps
 that rise smaller than in the first circuit (45 mA). The tables give the
 worst of tt, slow_cold and fast_hot, and of the slow process at 85 C where
 it is run, with the corner in parentheses. The figures come from the
 large-signal benches (large_22g, large_26g and large_30g at -3 dBm,
 soa_overdrive_22g, soa_overdrive and soa_overdrive_30g at +3 dBm) of the CI
-run of 2026-12-22 at commit 2ed05e8, on the redrawn core.
+run of 2026-12-23 at commit 6a91259, on the third core.
 
 =====================================  ===================  ===================  ===================
 Figure at -3 dBm drive                 22 GHz               26 GHz               30 GHz
 =====================================  ===================  ===================  ===================
-lowest output (dBm)                    10.48 (slow, 85 C)   10.26 (slow, 85 C)   8.17 (slow, 85 C)
-collector second harmonic, CM (V)      0.37 (fast_hot)      0.12 (slow_cold)     0.13 (tt, fast_hot)
-output second harmonic (dBc)           -30.9 (fast_hot)     -35.1 (slow_cold)    -33.5 (slow_cold)
-output third harmonic (dBc)            -16.3 (slow_cold)    -17.2 (slow_cold)    -20.0 (tt)
-cascode peak Vcb (V)                   2.10 (fast_hot)      1.83 (fast_hot)      1.69 (fast_hot)
-cascode peak Vce (V)                   2.80 (fast_hot)      2.45 (fast_hot)      2.38 (fast_hot)
-driver peak Vce (V)                    1.78 (fast_hot)      1.77 (fast_hot)      1.68 (fast_hot)
+lowest output (dBm)                    10.49 (slow, 85 C)   10.27 (slow, 85 C)   8.33 (slow, 85 C)
+collector second harmonic, CM (V)      0.35 (fast_hot)      0.12 (slow_cold)     0.15 (fast_hot)
+output second harmonic (dBc)           -30.9 (fast_hot)     -35.2 (slow_cold)    -32.6 (slow_cold)
+output third harmonic (dBc)            -16.7 (slow_cold)    -17.7 (slow_cold)    -20.4 (tt)
+cascode peak Vcb (V)                   2.06 (fast_hot)      1.83 (fast_hot)      1.68 (fast_hot)
+cascode peak Vce (V)                   2.76 (fast_hot)      2.45 (fast_hot)      2.40 (fast_hot)
+driver peak Vce (V)                    1.77 (fast_hot)      1.78 (fast_hot)      1.71 (fast_hot)
 =====================================  ===================  ===================  ===================
 
 =====================================  ===================  ===================  ===================
 Figure at +3 dBm drive                 22 GHz               26 GHz               30 GHz
 =====================================  ===================  ===================  ===================
-lowest output (dBm)                    11.5 (slow_cold)     10.9 (slow_cold)     10.0 (slow_cold)
-collector second harmonic, CM (V)      0.42 (fast_hot)      0.21 (slow_cold)     0.31 (slow_cold)
-output second harmonic (dBc)           -30.7 (fast_hot)     -30.8 (slow_cold)    -26.2 (slow_cold)
-output third harmonic (dBc)            -15.0 (fast_hot)     -16.9 (slow_cold)    -19.6 (fast_hot)
-cascode peak Vcb (V)                   2.37 (fast_hot)      1.88 (fast_hot)      1.90 (fast_hot)
-cascode peak Vce (V)                   3.07 (fast_hot)      2.47 (fast_hot)      2.58 (fast_hot)
-driver peak Vce (V)                    1.93 (fast_hot)      1.88 (fast_hot)      1.79 (fast_hot)
-driver peak Vcb (V)                    1.37 (fast_hot)      1.29 (fast_hot)      1.15 (fast_hot)
-``vcas`` move (mV)                     12.1 (slow_cold)     7.6 (slow_cold)      5.7 (slow_cold)
+lowest output (dBm)                    11.5 (slow_cold)     11.0 (slow_cold)     10.1 (slow_cold)
+collector second harmonic, CM (V)      0.40 (fast_hot)      0.20 (slow_cold)     0.30 (slow_cold)
+output second harmonic (dBc)           -30.5 (fast_hot)     -30.9 (slow_cold)    -26.2 (slow_cold)
+output third harmonic (dBc)            -15.8 (fast_hot)     -17.3 (slow_cold)    -20.5 (fast_hot)
+cascode peak Vcb (V)                   2.28 (fast_hot)      1.88 (fast_hot)      1.87 (fast_hot)
+cascode peak Vce (V)                   2.97 (fast_hot)      2.45 (fast_hot)      2.56 (fast_hot)
+driver peak Vce (V)                    1.92 (fast_hot)      1.89 (fast_hot)      1.82 (fast_hot)
+driver peak Vcb (V)                    1.37 (fast_hot)      1.32 (fast_hot)      1.18 (fast_hot)
+``vcas_line`` move (mV)                13.8 (slow_cold)     9.1 (slow_cold)      6.5 (slow_cold)
 =====================================  ===================  ===================  ===================
 
 The worst stress is at 22 GHz, below the second-harmonic trap, which is
 tuned for 26 GHz. There the collectors' common-mode second harmonic is three
-to four times its value at 26 GHz and adds to the cascode's peak Vcb: 2.37 V
-at +3 dBm and fast_hot. That is 62 % of the 3.8 V BVCBO minimum of the
+to four times its value at 26 GHz and adds to the cascode's peak Vcb: 2.28 V
+at +3 dBm and fast_hot. That is 60 % of the 3.8 V BVCBO minimum of the
 SG13G2 Process Specification, section 3.1. In the first circuit the
 collectors carried 0.79 V of common-mode second harmonic and the cascode
 2.7 V across its collector-base junction.
@@ -121,12 +126,13 @@ collectors carried 0.79 V of common-mode second harmonic and the cascode
 Two of the HBTs' peak Vce exceed the 1.4 V BVCEO minimum for part of each
 cycle, for different reasons:
 
-- The cascode's Vce reaches 3.07 V. Its base sits on ``vcas``, which the
-  regulator and its decoupling hold at a low impedance, so the holes that
+- The cascode's Vce reaches 2.97 V. Its base sits on ``vcas_line``, which
+  its own decoupling and the regulator behind it hold at a low impedance,
+  so the holes that
   avalanche makes in the collector junction leave through the base instead
   of being multiplied by the current gain. The limit that applies is then
   BVCBO, and the peak Vcb above stays under it.
-- The driver's Vce reaches 1.93 V. Its base is not held by a regulator but
+- The driver's Vce reaches 1.92 V. Its base is not held by a regulator but
   returns through the input network: the 100 ohm rppd shunt to the
   reference diode at DC, and the input series inductor to the 50 ohm source
   at the drive frequency. That is a low resistance next to the base's own
@@ -152,14 +158,14 @@ under a decaying ring fails. Windows 120 dB or more below the first are left
 out, because the solver's noise (about 0.5 nV on the collectors) wanders
 there. A window that rises out of that floor still fails.
 
-The CI run of 2026-12-22 at commit 2ed05e8, on the redrawn core, gave:
+The CI run of 2026-12-23 at commit 6a91259, on the third core, gave:
 
 ===========  ==============  ==============  ==============  ==============
 Corner       High ring-down  High envelope   Low ring-down   Low envelope
 ===========  ==============  ==============  ==============  ==============
-tt           86.4 dB         3.3 dB          95.3 dB         15.5 dB
-slow_cold    88.8 dB         5.4 dB          87.0 dB         12.1 dB
-fast_hot     83.1 dB         10.0 dB         91.2 dB         11.4 dB
+tt           85.5 dB         3.5 dB          95.5 dB         16.4 dB
+slow_cold    87.6 dB         3.0 dB          86.6 dB         12.1 dB
+fast_hot     82.4 dB         8.1 dB          91.4 dB         11.3 dB
 ===========  ==============  ==============  ==============  ==============
 
 The smallest envelope fall is in the high range's common mode, 3 ns after
