@@ -501,3 +501,43 @@ closer together than the ABBA row allows.
 
 The heat estimate above was made on the earlier core, whose output and
 cascode rows this drawing keeps.
+
+How the rows moved
+------------------
+
+The CI run of 2026-12-22 at commit 2ed05e8 (second core) and the clean-clone
+run of 2026-12-23 at commit 6a91259 (third core, with the interstage
+unchanged) give these worst figures. Rows not listed moved by less than
+their last printed digit.
+
+============================================  ===========  ===========  ==================
+Row                                           Second core  Third core   Where (third)
+============================================  ===========  ===========  ==================
+gain, 22 to 30 GHz, high range                15.1 dB      16.0 dB      slow_cold, 85 C
+gain_band_low, 22 to 30 GHz, low range        8.74 dB      9.38 dB      slow_cold, 85 C
+gain at 26 GHz, low range                     12.4 dB      12.8 dB      slow_cold, 85 C
+s11, high range                               -9.78 dB     -9.47 dB     slow_cold, -20 C
+s11, low range                                -9.82 dB     -9.65 dB     slow_cold, -20 C
+Rollett K, high range                         26.2         24.1         slow_cold, 85 C
+Rollett K, low range                          52.8         52.2         slow_cold, 27 C
+PAE at 26 GHz                                 21.0 %       20.6 %       slow_cold
+supply power at tt                            58.3 mW      59.0 mW      tt
+OP1dB, low range                              7.28 dBm     7.05 dBm     slow_cold
+model OP1dB error                             0.077 dB     0.057 dB     fast_hot
+EVM (stretch)                                 -25.0 dB     -24.8 dB     fast_hot
+output at 30 GHz, slow process at 85 C        8.17 dBm     8.33 dBm     slow_cold, 85 C
+kick_high ring-down                           83.1 dB      82.4 dB      fast_hot
+kick_high envelope fall                       3.34 dB      3.02 dB      slow_cold
+vcas loop phase margin                        92.5 deg     92.8 deg     fast_hot
+peak Vcb, +3 dBm, 22 GHz                      2.37 V       2.28 V       fast_hot
+resistor current, 30 GHz                      92.8 %       90.0 %       fast_hot
+gain ripple at tt (design target)             3.42 dB      3.61 dB      tt
+============================================  ===========  ===========  ==================
+
+The lighter base nets raise the output stage's gain at both band edges
+and narrow the band around its 26 GHz peak, which costs the ripple and the
+EVM's tilt. The resistor row's worst moved from the driver's emitter
+resistors (now sized for the tighter contact rating) to the interstage's
+supply filter. The vcas_hold rows now measure the cascode base line, 10 ohm
+from ``vcas``: 13.8 mV at 22 GHz and slow_cold against 12.1 mV on ``vcas``
+before.
