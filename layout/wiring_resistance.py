@@ -408,6 +408,17 @@ def output_bases(network):
         for number, ((a, xa), (b, xb)) in enumerate(zip(nodes, nodes[1:])):
             network.add(f"{net}_{name}{number}", a, b, wire(layer, abs(xb - xa), width))
 
+    def upper_unit(net, name):
+        """An upper unit from its inner pad's TopMetal1, where a hop or bridge lands."""
+        unit = name.lower()
+        feed(name, "inner", f"wire_{unit}_inner_tm1")
+        network.add(f"{unit}_inner_tv2", f"wire_{unit}_inner_tm1", f"wire_{net}_{unit}_inner",
+                    network.cuts(name, "inner", "tv2"))
+        track(net, "upper_hop" if net == "bop" else "upper",
+              [(f"wire_{net}_{unit}_inner", pad_x(name, "inner")),
+               (f"wire_{net}_{unit}_outer", pad_x(name, "outer"))])
+        pad(name, "outer", f"wire_{net}_{unit}_outer")
+
     def pad(name, end, track_node):
         """TopVia2 from a track down to a pad's TopMetal1, then the feed."""
         unit = name.lower()
@@ -427,12 +438,7 @@ def output_bases(network):
     network.add("bop_hop_tv2", "wire_bop_hop", "wire_bop_hop_tm1", network.cuts("hop", "0", "tv2"))
     track("bop", "hop", [("wire_bop_hop_tm1", hop), ("wire_q5_inner_tm1", pad_x("Q5", "inner"))],
           "tm1", HOP_WIDTH)
-    feed("Q5", "inner", "wire_q5_inner_tm1")
-    network.add("q5_inner_tv2", "wire_q5_inner_tm1", "wire_bop_q5_inner",
-                network.cuts("Q5", "inner", "tv2"))
-    track("bop", "upper_hop", [("wire_bop_q5_inner", pad_x("Q5", "inner")),
-                               ("wire_bop_q5_outer", pad_x("Q5", "outer"))])
-    pad("Q5", "outer", "wire_bop_q5_outer")
+    upper_unit("bop", "Q5")
     for end in ("outer", "inner"):
         pad("Q4", end, f"wire_bop_q4_{end}")
 
@@ -446,12 +452,7 @@ def output_bases(network):
     bridge = (MIDDLE - LOWER) + abs(pad_x("Q7", "inner") - pad_x("Q6", "inner")) + (UPPER - MIDDLE)
     network.add("bon_bridge", "wire_q7_inner_tm1", "wire_q6_inner_tm1",
                 wire("tm1", bridge, BRIDGE_WIDTH))
-    feed("Q6", "inner", "wire_q6_inner_tm1")
-    network.add("q6_inner_tv2", "wire_q6_inner_tm1", "wire_bon_q6_inner",
-                network.cuts("Q6", "inner", "tv2"))
-    track("bon", "upper", [("wire_bon_q6_inner", pad_x("Q6", "inner")),
-                           ("wire_bon_q6_outer", pad_x("Q6", "outer"))])
-    pad("Q6", "outer", "wire_bon_q6_outer")
+    upper_unit("bon", "Q6")
 
 
 def cascode_bases(network):
