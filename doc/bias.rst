@@ -112,9 +112,11 @@ Regulator loop
 The vcas_loop testbench breaks the regulator's loop at ``Vloop`` and measures
 its loop gain by Tian's double injection in the whole circuit, high range.
 It runs two cases. In the idle case the cascodes carry their idle bias. In
-the loaded case a conductance of 0.6 mS from ``vcas`` to ground, taken about
-the idle ``vcas`` so that the operating point does not move, stands for the
-cascode bases under +3 dBm drive. The vcas_loop row (at least 45 degrees)
+the loaded case a conductance of 0.6 mS from the core's ``vcas_line`` to
+ground, taken about the line's idle voltage so that the operating point does
+not move, stands for the cascode bases under +3 dBm drive. Since the third
+drawing of the core the bases sit on ``vcas_line``, which the core decouples
+with 1.66 pF and feeds from ``vcas`` through 10 ohm (the layout note). The vcas_loop row (at least 45 degrees)
 takes the smaller margin of the two.
 
 The conductance comes from avalanche in the cascodes. At a fixed emitter
