@@ -157,9 +157,12 @@ core. The CI run above is the current one.
 | `signoff/core.toml` | SIGNOFF PASS | the locked copies, DRC (zero errors), LVS (match), extraction, and the whole circuit's output power at 26 GHz on the extracted core at every corner |
 | `signoff/thimble.toml` | SIGNOFF PASS | the locked copies, 35 of 35 rows at every corner, temperature and mismatch sample, and all four planted faults caught |
 
-`signoff/pending` holds two lines, neither of the specification's.
-`ripple_target` is the project's own gain-ripple target, printed as the
-stretch row `gain_ripple`. `core_release` says that sign-off judges
+`signoff/pending` holds four lines, none of them a row of the
+specification that fails. `ripple_target` and `evm_target` are design
+targets printed as the stretch rows `gain_ripple` and `evm`.
+`wired_crossing_low` is the low range's band gain at the ss_bcs crossing
+with the drawing's wiring resistance, 7.86 dB against 8 dB, which no row
+runs yet. `core_release` says that sign-off judges
 `build/layout/core.gds`, while the file to hand over is
 `build/layout/core_release.gds`, which adds the Activ and GatPoly fill
 exclusion that Magic cannot extract through. Liberty, timing arcs and logic
