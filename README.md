@@ -157,9 +157,11 @@ core. The CI run above is the current one.
 | `signoff/core.toml` | SIGNOFF PASS | the locked copies, DRC (zero errors), LVS (match), extraction, and the whole circuit's output power at 26 GHz on the extracted core at every corner |
 | `signoff/thimble.toml` | SIGNOFF PASS | the locked copies, 35 of 35 rows at every corner, temperature and mismatch sample, and all four planted faults caught |
 
-`signoff/pending` holds four lines, none of them a row of the
-specification that fails. `ripple_target` and `evm_target` are design
-targets printed as the stretch rows `gain_ripple` and `evm`.
+`signoff/pending` holds four lines, none of them a binding row of the
+specification. `ripple_target` is a design target of the project's own,
+printed as the stretch row `gain_ripple`, and `evm_target` is the
+specification's stretch row `evm`, which gates nothing and is missed by
+0.19 dB.
 `wired_crossing_low` is the low range's band gain at the ss_bcs crossing
 with the drawing's wiring resistance, 7.86 dB against 8 dB, which no row
 runs yet. `core_release` says that sign-off judges
