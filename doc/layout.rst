@@ -189,8 +189,8 @@ kick_high envelope fall         3.51 dB     3.51 dB     3.51 dB     3.51 dB
 kick_low ring-down              95.55 dB    95.55 dB    95.54 dB    95.54 dB
 kick_low envelope fall          16.45 dB    16.45 dB    16.44 dB    16.43 dB
 vcas_loop phase margin          93.95 deg   93.95 deg   93.97 deg   93.98 deg
-|Z| at vcas_line, 26 GHz        3.17 ohm    4.07 ohm    3.83 ohm    3.70 ohm
-|Z| at vcas_line, peak          none        8.3 ohm     12.4 ohm    16.5 ohm
+\|Z\| at vcas_line, 26 GHz      3.17 ohm    4.07 ohm    3.83 ohm    3.70 ohm
+\|Z\| at vcas_line, peak        none        8.3 ohm     12.4 ohm    16.5 ohm
                                             at 9.7 GHz  at 9.1 GHz  at 7.8 GHz
 ==============================  ==========  ==========  ==========  ==========
 
