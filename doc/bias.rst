@@ -34,9 +34,12 @@ some 50 ns to recover, so the bench runs to 60 ns and compares the supply
 currents over its last 5 ns.
 
 With ``iref`` open the bench leaks 10 nA into the pin, about what a pad
-leaks. The diode ``MN0`` then sets the mirrors, and the IP draws 3.1 to
-3.4 uA in the high range and 1.1 to 1.3 uA in the low range against the
-10 uA that the no_iref row allows (same runs).
+leaks. The diode ``MN0`` then sets the mirrors, and the ``vdd`` pin draws
+3.1 to 3.4 uA in the high range and 1.1 to 1.3 uA in the low range against
+the 10 uA that the no_iref row allows (no_iref bench, sign-off run named in
+doc/datasheet.rst). The bench drives ``range`` from a source of its own and
+sums only the supply sources. In the high range ``R2`` draws its current
+from the source that holds ``range`` at vdd, on top of the ``vdd`` pin's.
 
 ==========  =============================================================
 Port        Function

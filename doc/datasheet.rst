@@ -8,7 +8,8 @@ collectors' 200 ohm differential load into a single-ended 50 ohm output.
 You feed it a differential signal from a 100 ohm source, a 50 uA bias
 reference and a static range level, and it runs from one 1.6 V supply. In
 the high range it delivers 10.2 to 12.4 dBm into 50 ohm at -3 dBm of drive
-from 22 to 30 GHz. The low range cuts the supply current to about 37% for
+from 22 to 30 GHz at its three corners, and at least 8.33 dBm with the slow
+process at 85 C. The low range cuts the supply current to about 37% for
 short-range use and keeps the match, the band and unconditional stability.
 These figures, like every other here, come from the CI run named under
 "Where the figures come from".
@@ -63,9 +64,11 @@ differs from a driven low by far less than 5%. Change the range only as a
 static setting: after each change the output settles with no drive to less
 than 5 mV peak.
 
-Source 50 uA into ``iref``. With ``iref`` open the IP draws at most 10 uA,
-so the reference doubles as an enable. No block is self-biased, so there is
-no start-up circuit to wait for.
+Source 50 uA into ``iref``. With ``iref`` open and ``range`` low or open,
+the IP draws at most 10 uA, so the reference doubles as an enable. With
+``range`` held at vdd, the pull-down on ``range`` draws its own current from
+that supply, which takes the total above 10 uA. No block is self-biased, so
+there is no start-up circuit to wait for.
 
 The supply is decoupled on chip, 1 pF local and 20 pF damped by 3 ohm. The
 figures assume a supply feed no worse than a 0.5 nH bond wire.

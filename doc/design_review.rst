@@ -443,3 +443,9 @@ that drawing.
        oscillated in common mode at 43 to 60 GHz with 25 pH or more of
        route.
      - ``layout/vcas_route.py`` and its runs in the layout note
+   * - D1
+     - With ``iref`` open the IP was said to draw at most 10 uA, but ``R2``
+       draws from ``range`` held at vdd; 10.2 to 12.4 dBm named no corners.
+     - low
+     - Both statements name their conditions.
+     - no_iref; psat_30g_slow_hot

@@ -39,7 +39,7 @@ Transformers for Broadband K/Ka Power Amplifiers in Bulk CMOS, section 3.3).
 | out_ret | output return | the load's return, joined to gnd inside |
 | vdd | supply | 1.6 V ± 5% |
 | gnd | ground | 0 V |
-| iref | bias reference | 50 µA into the pin; left open, the IP draws at most 10 µA |
+| iref | bias reference | 50 µA into the pin; left open with range low or open, the IP draws at most 10 µA |
 | range | static control | vdd selects the high range, 0 or open the low range |
 
 ## Results
