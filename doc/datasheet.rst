@@ -78,7 +78,7 @@ Where the figures come from
 
 Every figure below comes from one sign-off run: ``bash .ci/run`` in a clean
 clone of the project with an empty ``HOME`` on 2026-12-23, at commit
-6a91259, on the core's third drawing, which runs
+2d707e6, on the core's third drawing, which runs
 ``signoff run signoff/thimble.toml`` and ``signoff run signoff/core.toml``.
 The tables below and the plots are generated from that run's folder by
 ``make datasheet RUN=FOLDER``. The drawn core's own configuration ends in

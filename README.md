@@ -48,7 +48,7 @@ Every binding row of the specification is met at every corner (tt,
 slow_cold, fast_hot), at every temperature a row names and at every mismatch
 sample, with the core drawn and extracted. The figures below are the worst
 of each row from `bash .ci/run` in a clean clone with an empty `HOME` on
-2026-12-23, at commit 6a91259, whose two sign-off runs both end in
+2026-12-23, at commit 2d707e6, whose two sign-off runs both end in
 SIGNOFF PASS. The datasheet, doc/datasheet.rst, lists every row and figure
 with its corner and source, and its tables and plots are generated from that
 run by `make datasheet`.
