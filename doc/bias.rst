@@ -214,11 +214,13 @@ The corners are tt (mos_tt, typical, 1.6 V, 27 C), slow_cold (mos_ss, wcs,
 1.52 V, -20 C), fast_hot (mos_ff, bcs, 1.68 V, 85 C), slow_hot (mos_ss, wcs,
 1.52 V, 85 C) and fast_cold (mos_ff, bcs, 1.52 V, -20 C). The supply current
 includes ``refd``, ``refo`` and the ``vcas`` load. The overhead is the supply
-current less these three, and it contains the PMOS diodes, the spare current
-of the ``vcas`` source and 10 uA in ``R2``. The 50 uA of ``iref`` comes from
-a separate bench supply and must be added to get the overhead of the block in
-the chip, which is at most 1.33 mA (fast_hot, high range). Most of it is the
-current of ``Q1``, which holds ``vcas`` under drive.
+current less these three, and it contains the PMOS diodes and the spare
+current of the ``vcas`` source. The 50 uA of ``iref`` comes from a separate
+bench supply and must be added to get the overhead of the block in the chip,
+which is then at most 1.33 mA (fast_hot, high range). Most of it is the
+current of ``Q1``, which holds ``vcas`` under drive. The bench drives
+``range`` from a source of its own, so in the high range the current of
+``R2`` comes on top, from the pin's source.
 
 ===========  ==========  ==========  ============  ============  ================
 Corner       refd ratio  refo ratio  refd settles  vcas settles  ``refd`` node
