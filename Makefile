@@ -30,12 +30,13 @@ layout: build/layout/core.gds
 build/layout/core_release.gds: build/layout/core.gds
 
 # Magic exits 0 after a script error, so a stale GDS is removed first
-build/layout/core.gds: layout/core.tcl layout/pcells.py layout/extblock.py layout/nofill.py
+build/layout/core.gds: layout/core.tcl layout/pcells.py layout/extblock.py layout/nofill.py layout/wide_space.py
 	rm -f $@ build/layout/core.nofill build/layout/core_release.gds
 	$(KLAYOUT_PYTHON) layout/pcells.py
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl </dev/null
 	$(KLAYOUT_PYTHON) layout/extblock.py $@
 	$(KLAYOUT_PYTHON) layout/nofill.py $@ build/layout/core_release.gds
+	$(KLAYOUT_PYTHON) layout/wide_space.py $@ || { rm -f $@ build/layout/core_release.gds; exit 1; }
 
 venv: $(PYTHON_VENV)/.done
 

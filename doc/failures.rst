@@ -397,3 +397,16 @@ extracted devices by their geometry, so every change to the drawing can
 move the names. The deck now lists the twelve resistors that the
 extraction names, and the resistor post step fails on a missing current,
 so a stale list cannot pass unseen.
+
+
+Wide-metal space beside the output bases' pads
+----------------------------------------------
+
+The Metal1 pad at each end of an output unit's base bar stood 0.20 um from
+the unit's ring strap over a run of 1.4 um, with both lines wider than
+0.3 um, which the wide-metal rule M1.e of the SG13G2 Layout Rules (section
+5.16) sets at 0.22 um. The kit's KLayout deck passed all eight places,
+because it measures the space from the wide part of the same layer and a
+wide shape there shields its own edge. The pads now end 0.06 um past their
+Via1 cuts, 0.24 um from the strap, and ``layout/wide_space.py`` checks
+M1.e and Mn.e on every ``make layout``.

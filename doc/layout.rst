@@ -7,7 +7,7 @@ cascode units, their two reference diodes, the cascode base line with its
 two decoupling capacitors and damping resistors, and the output reference's
 base resistor, 111 x 142.8 um in all. The other blocks stay schematic. You
 build the layout with ``make layout``, which writes ``build/layout/core.gds``
-in four steps:
+in five steps:
 
 1. ``layout/pcells.py`` (run under ``$PYTHON_EXE``) writes the kit's KLayout
    PCell npn13G2 for Nx = 1, 4 and 8, one PCell per process.
@@ -21,9 +21,15 @@ in four steps:
 4. ``layout/nofill.py`` draws those areas on NoMetFiller (160/0), then
    writes ``build/layout/core_release.gds`` with the Activ and GatPoly
    exclusion as well (see Fill exclusion).
+5. ``layout/wide_space.py`` checks the wide-metal space rules M1.e and
+   Mn.e (SG13G2 Layout Rules, sections 5.16 and 5.17) on Metal1 to Metal5,
+   and the build fails on any place under them. The kit's KLayout deck,
+   which sign-off runs, measures these from the wide part of the same layer,
+   where a wide shape shields its own edge, so it passes two wide lines
+   that stand too close.
 
 ``layout/plot.py`` draws ``doc/core_layout.png`` from the GDS. The picture
-below was drawn on 2026-12-22 from the GDS of ``make layout`` at the commit
+below was drawn on 2026-12-24 from the GDS of ``make layout`` at the commit
 that added this text.
 
 .. image:: core_layout.png
@@ -365,8 +371,8 @@ bdp         7.36              9.92              edp 3.90
 bdn         7.36              9.92              edn 3.90
 dp          9.38              9.70              edp 2.44
 dn          9.38              9.71              edn 2.44
-bop         36.64             27.56             bon 3.35
-bon         36.15             27.50             bop 3.35
+bop         36.64             27.33             bon 3.35
+bon         36.15             27.27             bop 3.35
 mp          17.16             23.26             vcas_line 11.07, cp 2.39
 mn          17.25             23.27             vcas_line 11.05, cn 2.38
 mp2         17.16             23.26             vcas_line 11.07, cp 2.39
@@ -495,7 +501,7 @@ Known limits
 The cascode collector towers hold 9.6 mA against 9.4 mA at +3 dBm and
 fast_hot, 2 % of margin. Every extra cut there adds collector capacitance.
 
-The base nets carry 27.5 fF a side, against the 18 fF aimed at. Shorter
+The base nets carry 27.3 fF a side, against the 18 fF aimed at. Shorter
 tracks and fewer feeds would need a placement whose units of one side sit
 closer together than the ABBA row allows.
 

@@ -399,8 +399,10 @@ foreach {name t0 t1} [list Q4 $lower0 $lower1 Q5 $upper0 $upper1 Q6 $upper0 $upp
     lassign [span $name] e0 e1
 
     # the bar carried out on Metal1 past each end of the unit to a Via1 pad,
-    # which keeps Metal2 out from under the emitter plate
-    foreach {mx0 mx1 px0 px1 vx0 vx1} {-2.45 -0.975 -2.45 -1.135 -2.35 -1.25 13.925 15.4 14.085 15.4 14.2 15.3} {
+    # which keeps Metal2 out from under the emitter plate; the Metal1 pad
+    # ends 0.06 um past its cuts, 0.24 um from the ring strap beside it
+    # (M1.e: 0.22 um beside a line wider than 0.3 um over a run of 1.4 um)
+    foreach {mx0 mx1 px0 px1 vx0 vx1} {-2.41 -0.975 -2.45 -1.135 -2.35 -1.25 13.925 15.36 14.085 15.4 14.2 15.3} {
         drect $name m1 $mx0 -1.9 $mx1 -0.5
         drect $name m2 $px0 -1.9 $px1 -0.5
         lappend ::vias [list via1 {*}[local $name $vx0 -1.8 $vx1 -0.6]]

@@ -84,7 +84,7 @@ only) with the other four blocks as schematics, and "model" the Wiener
 model of doc/model.rst, fitted at each corner from the same run. The core
 is in its third drawing (doc/layout.rst): the driver's emitter resistors are
 nine rsil strips sized for 0.11 mA a contact, the output bases are fed from
-TopMetal2 tracks (27.5 fF a side, 36.6 fF before), and the cascode bases
+TopMetal2 tracks (27.3 fF a side, 36.6 fF before), and the cascode bases
 sit on a line decoupled inside the core by 1.66 pF and fed from `vcas`
 through 10 ohm. The drawn core's wiring resistance, which the extraction
 leaves out, is added in reruns of their own (`layout/wiring_resistance.py`,
@@ -136,7 +136,7 @@ that everything that failed stands in `signoff/pending`, with its reason.
 | Folder | Contents |
 |---|---|
 | `xschem/` | the five leaf cells and the symbols of the passive models |
-| `layout/` | the drawn core: Magic script, PCell export, EXTBlock and fill-exclusion steps, plot, and the reruns outside CI (wiring resistance, vcas route, heat) |
+| `layout/` | the drawn core: Magic script, PCell export, EXTBlock and fill-exclusion steps, wide-metal space check, plot, and the reruns outside CI (wiring resistance, vcas route, heat) |
 | `models/` | the spiral inductor and Guanella balun models |
 | `spice/` | the top level, `thimble.spice` |
 | `benches/` | the ngspice testbenches |
