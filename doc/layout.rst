@@ -488,12 +488,12 @@ Metal1 under the ground bus, one on each side of the substrate-tie strap,
 instead of on TopMetal2 and TopMetal1 above the cascode row. Each unit's
 collector leaves on Metal2 toward the nearer side edge and drops to its bus
 on Metal1 in the gap between the rings' straps and the damping resistors.
-DRC and LVS still pass. ``signoff extract signoff/core.toml core`` on a
-patched copy gives cp 74.2 fF and cn 90.6 fF, 51 and 68 fF more than the
-table above. On that copy, ``signoff sim signoff/thimble.toml sp_low
---corner slow_cold`` gives ``gain_min_db`` = 4.34 dB at 85 C (6.93 dB at
-27 C) against 9.42 dB on the unpatched tree, so the row ``gain_band_low``
-(at least 8 dB) fails.
+DRC (with ``layout/wide_space.py``) and LVS still pass. ``signoff extract
+signoff/core.toml core`` on a patched copy gives cp 72.5 fF and cn 88.5 fF,
+49 and 65 fF more than the table above. On that copy, ``signoff sim
+signoff/thimble.toml sp_low --corner slow_cold`` gives ``gain_min_db`` =
+4.53 dB at 85 C (7.12 dB at 27 C) against 9.39 dB on the unpatched tree in
+the CI run at 1701c52, so the row ``gain_band_low`` (at least 8 dB) fails.
 
 Known limits
 ------------
