@@ -77,8 +77,8 @@ Where the figures come from
 ---------------------------
 
 Every figure below comes from one sign-off run: ``bash .ci/run`` in a clean
-clone of the project with an empty ``HOME`` on 2026-12-23, at commit
-2d707e6, on the core's third drawing, which runs
+clone of the project with an empty ``HOME`` on 2026-12-24, at commit
+6a10ef9, on the core's third drawing, which runs
 ``signoff run signoff/thimble.toml`` and ``signoff run signoff/core.toml``.
 The tables below and the plots are generated from that run's folder by
 ``make datasheet RUN=FOLDER``. The drawn core's own configuration ends in
@@ -188,15 +188,15 @@ Limitations
   periodic noise analysis and its devices are silent in a transient.
 - The extraction is capacitance only, so the core's wiring adds no
   resistance or inductance to the figures. Reruns with the drawn
-  resistance added (doc/layout.rst) keep every row, with 8.59 dB of
+  resistance added (doc/layout.rst) keep every row, with 8.60 dB of
   low-range band gain at slow_cold and 85 C.
 - The spiral inductors and the Guanella balun are the project's own lumped
   models (doc/passives.rst), because the kit has no inductor.
 - The model's full-band curves scale the 26 GHz curves by the linear part's
   gain, and its OP1dB is the same at every frequency.
-- The gain ripple from 22 to 30 GHz at tt is 3.61 dB, above its 3 dB
+- The gain ripple from 22 to 30 GHz at tt is 3.62 dB, above its 3 dB
   design target, after three recorded attempts (doc/failures.rst), and the
-  EVM stretch row gives -24.81 dB at fast_hot against its -25 dB.
+  EVM stretch row gives -24.79 dB at fast_hot against its -25 dB.
 - Resistor currents are rated from the SG13G2 Process Specification. An
   rsil is limited by its contacts (section 2.7), 0.3 mA a contact at each end
   (section 2.15), and an rppd by 1.2 mA per um of width (section 2.8) or by

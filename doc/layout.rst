@@ -391,11 +391,12 @@ failures note, "Base capacitance of the third core"). The middle nodes gain
 11 fF each to ``vcas_line``, the Metal4 line over their Metal3 straps;
 both are low-impedance nodes, a cascode's emitter and an AC ground. cp and
 cn gain 2.5 fF each, mostly from their longer exits past the capacitors.
-``signoff run signoff/core.toml`` in the CI run gives ``core.wiring_fF``
-= 512.6 fF, the sum of every wiring capacitor in the extracted core, and
-``core.area_um2`` = 15,855. The whole circuit with the extracted core gives
-11.68 dBm at tt, 10.90 dBm at slow_cold and 12.39 dBm at fast_hot at
--3 dBm drive and 26 GHz (row ``core_function``, at least 5 dBm).
+``signoff run signoff/core.toml`` in the CI run at 6a10ef9 gives
+``core.wiring_fF`` = 514.4 fF, the sum of every wiring capacitor in the
+extracted core, and ``core.area_um2`` = 15,855. The whole circuit with the
+extracted core gives 11.68 dBm at tt, 10.90 dBm at slow_cold and 12.39 dBm
+at fast_hot at -3 dBm drive and 26 GHz (row ``core_function``, at least
+5 dBm).
 
 Wiring resistance
 -----------------
@@ -421,13 +422,14 @@ The runs of 2026-12-23 on the third core give (``signoff sim ...
 --samples 0`` at slow_cold and 85 C for sp_high and sp_low, and at tt for
 the kicks, then the script on each folder; the ss_bcs row comes from
 ``signoff sim signoff/crossings/thimble_crossings.toml sp_low --corner
-ss_bcs``):
+ss_bcs``). The two low-range gain rows were run again on 2026-12-24 at
+commit 6a10ef9, after the output bases' Metal1 pads were trimmed for M1.e:
 
 =====================================  ==========  ===============  ==========
 Figure                                 Drawn       With resistance  Limit
 =====================================  ==========  ===============  ==========
 gain, high range, slow_cold 85 C       16.02 dB    15.15 dB         10 dB
-gain, low range, slow_cold 85 C        9.38 dB     8.59 dB          8 dB
+gain, low range, slow_cold 85 C        9.39 dB     8.60 dB          8 dB
 gain, low range, ss_bcs 85 C           8.36 dB     7.86 dB          8 dB
 s11, high range, slow_cold 85 C        -9.63 dB    -9.78 dB         -7 dB
 s11, low range, slow_cold 85 C         -9.83 dB    -9.95 dB         -7 dB
@@ -440,7 +442,7 @@ kick_low envelope fall, tt             16.4 dB     13.5 dB          0 dB
 =====================================  ==========  ===============  ==========
 
 Every sign-off row holds with the resistance. The low range's band gain
-keeps 0.59 dB at slow_cold and 85 C (0.15 dB on the second core), and
+keeps 0.60 dB at slow_cold and 85 C (0.15 dB on the second core), and
 falls 0.14 dB under its limit at the ss_bcs crossing and 85 C (0.35 dB
 under on the second core), where 22 GHz is the low end. That crossing is
 run outside CI and no row judges it yet, so it stands on the pending list
@@ -493,7 +495,7 @@ signoff/core.toml core`` on a patched copy gives cp 72.5 fF and cn 88.5 fF,
 49 and 65 fF more than the table above. On that copy, ``signoff sim
 signoff/thimble.toml sp_low --corner slow_cold`` gives ``gain_min_db`` =
 4.53 dB at 85 C (7.12 dB at 27 C) against 9.39 dB on the unpatched tree in
-the CI run at 1701c52, so the row ``gain_band_low`` (at least 8 dB) fails.
+the CI run at 6a10ef9, so the row ``gain_band_low`` (at least 8 dB) fails.
 
 Known limits
 ------------

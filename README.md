@@ -48,7 +48,7 @@ Every binding row of the specification is met at every corner (tt,
 slow_cold, fast_hot), at every temperature a row names and at every mismatch
 sample, with the core drawn and extracted. The figures below are the worst
 of each row from `bash .ci/run` in a clean clone with an empty `HOME` on
-2026-12-23, at commit 2d707e6, whose two sign-off runs both end in
+2026-12-24, at commit 6a10ef9, whose two sign-off runs both end in
 SIGNOFF PASS. The datasheet, doc/datasheet.rst, lists every row and figure
 with its corner and source, and its tables and plots are generated from that
 run by `make datasheet`.
@@ -57,14 +57,14 @@ run by `make datasheet`.
 |---|---|---|---|
 | Small-signal gain, 22 to 30 GHz, high range | at least 10 dB | 16.0 dB | extracted core |
 | Output power at -3 dBm drive, 22, 26 and 30 GHz | at least 5 dBm | 10.2 dBm (30 GHz) | extracted core |
-| PAE at -3 dBm drive, 26 GHz | at least 6 % | 20.6 % | extracted core |
+| PAE at -3 dBm drive, 26 GHz | at least 6 % | 20.7 % | extracted core |
 | Input return loss, 22 to 30 GHz, both ranges | at most -7 dB | -9.47 dB | extracted core |
-| Rollett K and \|delta\|, 1 to 60 GHz, both ranges | above 1, below 1 | 24.1, 0.649 | extracted core |
+| Rollett K and \|delta\|, 1 to 60 GHz, both ranges | above 1, below 1 | 24.0, 0.649 | extracted core |
 | Low-range supply current share | at most 40 % | 36.8 % | extracted core |
 | Low-range gain and OP1dB at 26 GHz | at least 8 dB, -4 dBm | 12.8 dB, 7.05 dBm | extracted core |
 | Supply power at tt | at most 75 mW | 59.0 mW | extracted core |
 | Model OP1dB against the transistors | at most 0.5 dB | 0.06 dB | model |
-| 64-QAM 4 GBd EVM at 4 dB below OP1dB (stretch) | at most -25 dB | -24.81 dB, missed | model |
+| 64-QAM 4 GBd EVM at 4 dB below OP1dB (stretch) | at most -25 dB | -24.79 dB, missed | model |
 | Output power at -3 dBm, 26 GHz (stretch) | at least 7 dBm | 10.9 dBm | extracted core |
 
 The project's own rows are met too. Those that bound the worst cases are:
@@ -75,7 +75,7 @@ The project's own rows are met too. Those that bound the worst cases are:
 | PAE at -3 dBm drive, slow process at 85 C, 26 GHz | at least 6 % | 21.7 % | 26 GHz |
 | Peak Vcb of every HBT, -3 and +3 dBm, 22, 26 and 30 GHz | at most 3.8 V | 2.28 V | cascode, +3 dBm, 22 GHz, fast_hot |
 | Resistor DC current against its rating, idle and +3 dBm | at most 100 % | 90.0 % | interstage supply filter, 30 GHz, fast_hot |
-| Low-range gain, 22 to 30 GHz | at least 8 dB | 9.38 dB | slow_cold, 85 C |
+| Low-range gain, 22 to 30 GHz | at least 8 dB | 9.39 dB | slow_cold, 85 C |
 | Phase margin of the vcas loop, idle and loaded | at least 45 degrees | 92.8 degrees | fast_hot |
 | Cascode base line move under +3 dBm drive | at most 20 mV | 13.8 mV | 22 GHz, slow_cold |
 
@@ -89,11 +89,11 @@ sit on a line decoupled inside the core by 1.66 pF and fed from `vcas`
 through 10 ohm. The drawn core's wiring resistance, which the extraction
 leaves out, is added in reruns of their own (`layout/wiring_resistance.py`,
 doc/layout.rst): at slow_cold and 85 C the low range's band gain keeps
-8.59 dB (9.38 dB without it), and at the ss_bcs crossing and 85 C it falls to 7.86 dB
+8.60 dB (9.39 dB without it), and at the ss_bcs crossing and 85 C it falls to 7.86 dB
 (8.36 dB without it) against the 8 dB of gain_band_low. Two design targets
-stay missed and printed: the gain ripple from 22 to 30 GHz at tt is 3.61 dB
+stay missed and printed: the gain ripple from 22 to 30 GHz at tt is 3.62 dB
 against 3 dB, after three recorded attempts on the earlier core, and the
-EVM stretch row gives -24.81 dB at fast_hot against -25 dB
+EVM stretch row gives -24.79 dB at fast_hot against -25 dB
 (doc/failures.rst). The SOA limits are the minimums of the SG13G2 Process
 Specification, section 3.1, and the resistor ratings those of its sections
 2.7, 2.8 and 2.15. The crossings of process, passives, supply and
