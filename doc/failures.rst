@@ -409,4 +409,8 @@ the unit's ring strap over a run of 1.4 um, with both lines wider than
 because it measures the space from the wide part of the same layer and a
 wide shape there shields its own edge. The pads now end 0.06 um past their
 Via1 cuts, 0.24 um from the strap, and ``layout/wide_space.py`` checks
-M1.e and Mn.e on every ``make layout``.
+M1.e and Mn.e on every ``make layout``. The planted fault
+``tests/faults/core_collector_m1.patch`` had drawn its Metal1 collector
+drops 0.20 um from the dummies' rings and from each other, so its build
+then failed, which sign-off counts as no catch. Its drops now keep 0.22 um,
+and gain_band_low catches it as before (CI run at 6a10ef9).
