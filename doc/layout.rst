@@ -360,8 +360,9 @@ Extracted wiring capacitance
 ``signoff extract signoff/core.toml core`` gives the table below, each
 net's figure being the sum of the capacitors in
 ``build/extracted/core.spice`` that name the net, for the core before and
-after this drawing. The figures include the metal inside the npn13G2
-PCells, which Magic extracts as wiring too. Every partner pair matches
+after this drawing (bop and bon extracted again at 1701c52, after the
+trim of their Metal1 pads for M1.e). The figures include the metal inside
+the npn13G2 PCells, which Magic extracts as wiring too. Every partner pair matches
 within 0.5 fF.
 
 ==========  ================  ================  =======================================
@@ -491,8 +492,9 @@ instead of on TopMetal2 and TopMetal1 above the cascode row. Each unit's
 collector leaves on Metal2 toward the nearer side edge and drops to its bus
 on Metal1 in the gap between the rings' straps and the damping resistors.
 DRC (with ``layout/wide_space.py``) and LVS still pass. ``signoff extract
-signoff/core.toml core`` on a patched copy gives cp 72.5 fF and cn 88.5 fF,
-49 and 65 fF more than the table above. On that copy, ``signoff sim
+signoff/core.toml core`` on a copy of 1701c52 with the patch as of 6a10ef9
+applied gives cp 72.5 fF and cn 88.5 fF, 49 and 65 fF more than the table
+above. On that copy, ``signoff sim
 signoff/thimble.toml sp_low --corner slow_cold`` gives ``gain_min_db`` =
 4.53 dB at 85 C (7.12 dB at 27 C) against 9.39 dB on the unpatched tree in
 the CI run at 6a10ef9, so the row ``gain_band_low`` (at least 8 dB) fails.
